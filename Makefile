@@ -1,0 +1,48 @@
+# erdgilbertmixer build and test targets
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := gm_stage switch_quad load_cmfb cmfb_amp lo_limiter bias_mirror
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist test unit signoff demo clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem yet
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory" \
+	  -n -s -q --no_x -o build/netlist $<
+	@test -s $@
+
+-include $(wildcard mk/*.mk)
+
+# Tcl measurement tests, sequencer tests, then sign-off of every configuration
+test: unit signoff
+
+unit: all
+	tclsh tests/measure.test
+	tclsh tests/loopgain.test
+	$(MAKE) -s sequencer-test
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Gain, IIP3 and power at the typical corner
+demo: all
+	@signoff sim signoff/erdgilbertmixer.toml conversion --corner tt --samples 0 --out build/demo/conversion \
+	  | grep -E '^conversion' | tr ',' '\n' | grep -E 'gain_db|power_mw'
+	@signoff sim signoff/erdgilbertmixer.toml twotone --corner tt --out build/demo/twotone \
+	  | grep -E '^twotone' | tr ',' '\n' | grep -E 'iip3_dbm|tone_dbm'
+
+
+clean:
+	rm -rf build

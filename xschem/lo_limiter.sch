@@ -1,0 +1,86 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CML LO limiter driving the switching quad gates through MIM coupling} -1300 -560 0 0 0.3 0.3 {}
+T {One stage: the swing is set by the quad gate capacitance, so every tail finger goes to the driver} -1300 -520 0 0 0.2 0.2 {}
+C {iopin.sym} -1300 -440 0 0 {name=p1 lab=LOP}
+C {iopin.sym} -1300 -410 0 0 {name=p2 lab=LON}
+C {iopin.sym} -1300 -380 0 0 {name=p3 lab=LOP_I}
+C {iopin.sym} -1300 -350 0 0 {name=p4 lab=LON_I}
+C {iopin.sym} -1300 -320 0 0 {name=p5 lab=VBL}
+C {iopin.sym} -1300 -290 0 0 {name=p6 lab=VLOCM}
+C {iopin.sym} -1300 -260 0 0 {name=p7 lab=EN}
+C {iopin.sym} -1300 -230 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -1300 -200 0 0 {name=p9 lab=VSS}
+T {Input coupling: 0.80 pF, 97 % of the LO reaches the pair gates} -1000 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -40 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -940 -70 0 1 {name=l1 lab=GP}
+C {lab_pin.sym} -940 -10 0 1 {name=l2 lab=LOP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -40 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -820 -70 0 1 {name=l3 lab=GN}
+C {lab_pin.sym} -820 -10 0 1 {name=l4 lab=LON}
+T {Gate bias to VLOCM: 10 kohm, corner near 20 MHz} -1000 60 0 0 0.2 0.2 {}
+T {VLOCM falls to VSS in power-down, so the pair stays off with the LO running} -1000 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -940 180 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -940 150 0 1 {name=l5 lab=GP}
+C {lab_pin.sym} -940 210 0 1 {name=l6 lab=VLOCM}
+C {lab_pin.sym} -960 180 0 0 {name=l7 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -820 180 0 0 {name=R2 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -820 150 0 1 {name=l8 lab=GN}
+C {lab_pin.sym} -820 210 0 1 {name=l9 lab=VLOCM}
+C {lab_pin.sym} -840 180 0 0 {name=l10 lab=VSS}
+T {Loads: 0.8 kohm each (0.71 to 0.93 kohm over the corners)} -200 -420 0 0 0.2 0.2 {}
+T {Longer loads lose swing at ss_hot, where the pair reaches triode at the output trough} -200 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 60 -280 0 0 {name=R3 W=1.41 L=2.25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 -310 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 60 -250 0 1 {name=l12 lab=ON}
+C {lab_pin.sym} 40 -280 0 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 260 -280 0 0 {name=R4 W=1.41 L=2.25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 -310 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 260 -250 0 1 {name=l15 lab=OP}
+C {lab_pin.sym} 240 -280 0 0 {name=l16 lab=VSS}
+T {Pair: W=40 in 8 fingers, low overdrive so that the 0.36 V LO steers the tail} -200 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 -110 0 1 {name=l17 lab=ON}
+C {lab_pin.sym} 20 -80 0 0 {name=l18 lab=GP}
+C {lab_pin.sym} 60 -50 0 1 {name=l19 lab=CS}
+C {lab_pin.sym} 60 -80 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -80 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 -110 0 1 {name=l21 lab=OP}
+C {lab_pin.sym} 220 -80 0 0 {name=l22 lab=GN}
+C {lab_pin.sym} 260 -50 0 1 {name=l23 lab=CS}
+C {lab_pin.sym} 260 -80 0 1 {name=l24 lab=VSS}
+T {Enable switch: 60 to 80 mV at full current} -200 0 0 0 0.2 0.2 {}
+T {In series with the tail, so VBL stays settled while EN is low and the swing returns within a period} -200 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 110 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 80 0 1 {name=l25 lab=CS}
+C {lab_pin.sym} 120 110 0 0 {name=l26 lab=EN}
+C {lab_pin.sym} 160 140 0 1 {name=l27 lab=TAIL}
+C {lab_pin.sym} 160 110 0 1 {name=l28 lab=VSS}
+T {Tail: 38 fingers of the VBL unit (W=5 L=0.5, 50 uA each), 1.8 mA at tt against the 2.0 mA budget} -200 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=190 nf=38 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 250 0 1 {name=l29 lab=TAIL}
+C {lab_pin.sym} 120 280 0 0 {name=l30 lab=VBL}
+C {lab_pin.sym} 160 310 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 160 280 0 1 {name=l32 lab=VSS}
+T {Output coupling: 1.35 pF, about 13 times the quad gates and wiring} 800 -190 0 0 0.2 0.2 {}
+T {Bottom plate (c1) on the drain side} 800 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -40 0 0 {name=C3 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 860 -70 0 1 {name=l33 lab=LOP_I}
+C {lab_pin.sym} 860 -10 0 1 {name=l34 lab=OP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -40 0 0 {name=C4 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 980 -70 0 1 {name=l35 lab=LON_I}
+C {lab_pin.sym} 980 -10 0 1 {name=l36 lab=ON}
+T {Quad gate bias to VLOCM: 10 kohm, twelve times the load, so it costs little swing} 800 60 0 0 0.2 0.2 {}
+T {The quad gate common mode dips when EN rises and recovers in about 20 ns} 800 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 860 180 0 0 {name=R5 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 860 150 0 1 {name=l37 lab=LOP_I}
+C {lab_pin.sym} 860 210 0 1 {name=l38 lab=VLOCM}
+C {lab_pin.sym} 840 180 0 0 {name=l39 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 980 180 0 0 {name=R6 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 150 0 1 {name=l40 lab=LON_I}
+C {lab_pin.sym} 980 210 0 1 {name=l41 lab=VLOCM}
+C {lab_pin.sym} 960 180 0 0 {name=l42 lab=VSS}
