@@ -1,6 +1,5 @@
 # Writes the loopgain_* case tables: tclsh tests/cases/make_loopgain_cases.tcl tests/cases
 set out [lindex $argv 0]
-set pi [expr {acos(-1)}]
 
 proc twopole {f k f1 f2} {
     # k / ((1 + j f/f1)(1 + j f/f2))
