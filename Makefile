@@ -3,7 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := gm_stage switch_quad load_cmfb cmfb_amp lo_limiter bias_mirror
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CORE_LEAVES := gm_stage switch_quad load_cmfb cmfb_amp
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/mixer_core.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -19,6 +20,10 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory" \
 	  -n -s -q --no_x -o build/netlist $<
 	@test -s $@
+
+# The drawn core's schematic: its four leaves and the level that joins them
+build/netlist/mixer_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/mixer_core.spice
+	cat $^ > $@
 
 -include $(wildcard mk/*.mk)
 

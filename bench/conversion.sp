@@ -2,7 +2,6 @@ conversion gain and active power
 * RF 2.45 GHz at -30 dBm and LO 2.2 GHz at -5 dBm, both from 50 ohm through ideal baluns.
 * IF 250 MHz into 2 kohm and 0.25 pF. The post script takes the Fourier terms over 40 to 60 ns.
 
-.include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer_analog.spice
 
 .param rf_dbm=-30 lo_dbm=-5

@@ -3,7 +3,6 @@ noise figure estimate with the quad frozen
 * gives the noise at the 250 MHz IF referred to the 50 ohm RF source. scripts/noise_post.tcl adds
 * the square-wave folding term and reports the worse state as an estimate.
 
-.include $ROOT/spice/mixer_core.spice
 
 .param lo_swing=0.35
 
@@ -15,7 +14,7 @@ vclamp clamp 0 0
 vclampb clamp_b 0 {vdd}
 
 xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vref vdd 0 bias_mirror
-xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref clamp clamp_b bias_on bias_off vdd 0 mixer_core
+xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off vdd 0 mixer_core
 xrbiasp vrfcm rfp 0 sky130_fd_pr__res_high_po_0p35 L=9
 xrbiasn vrfcm rfn 0 sky130_fd_pr__res_high_po_0p35 L=9
 

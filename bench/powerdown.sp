@@ -3,7 +3,6 @@ power-down supply current with the LO and clock running
 * runs at -5 dBm and the 40 MHz clock toggles at the pin. IREF comes from its own supply, so the
 * macro supply carries only the mixer's and the sequencer's own current.
 
-.include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer_analog.spice
 .include $ROOT/build/seq/wake_sequencer.spice
 .option reltol=1e-5 abstol=1e-15

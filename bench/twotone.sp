@@ -3,7 +3,6 @@ two-tone intermodulation
 * 2.30 and 2.60 GHz, from 50 ohm through an ideal balun. LO 2.2 GHz at -5 dBm.
 * scripts/twotone.tcl sets tone_dbm, f1 and f2 for each run and reads twotone.txt.
 
-.include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer_analog.spice
 
 .param tone_dbm=-13 f1=2.40g f2=2.50g lo_dbm=-5

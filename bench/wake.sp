@@ -4,7 +4,6 @@ wake-up of the whole circuit with its sequencer
 * -5 dBm run throughout. scripts/wake_post.tcl compares the gain over the 40 ns ending 500 ns after
 * the release with the gain over 760 to 800 ns.
 
-.include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer_analog.spice
 
 .param rf_dbm=-30 lo_dbm=-5
