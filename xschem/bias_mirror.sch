@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bias: mirrors from IREF, replica common modes, VDD/2 reference, power-down switches} -560 -560 0 0 0.3 0.3 {}
-T {Every branch runs 50 uA. EN low dumps IREF to VSS and parks each bias at its off rail.} -560 -520 0 0 0.2 0.2 {}
+T {Every branch runs 50 uA but the LO one (200 uA). EN low dumps IREF to VSS and parks each bias at its off rail.} -560 -520 0 0 0.2 0.2 {}
 T {Master diode: VBN unit, W=5 L=0.5 at 50 uA} -560 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -150 0 0 {name=M0 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -180 0 1 {name=l1 lab=IREF}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l26 lab=PB}
 C {lab_pin.sym} 420 -370 0 1 {name=l27 lab=VBT}
 C {lab_pin.sym} 420 -400 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7 L=0.5 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7 L=0.5 W=128 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l30 lab=PB}
 C {lab_pin.sym} 620 -370 0 1 {name=l31 lab=VLOCM}
@@ -59,37 +59,44 @@ C {lab_pin.sym} 1020 -430 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 1020 -370 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 1020 -400 0 1 {name=l40 lab=VDD}
-T {gm replica: 1/40 of the gm device (W=3 against 120) at 50 uA against 2 mA} 160 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {gm replica: 1/40 of the gm device (W=4.5 against 180) at 50 uA against 2 mA} 160 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=M10 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 1 {name=l41 lab=VRFCM}
 C {lab_pin.sym} 180 -150 0 0 {name=l42 lab=VRFCM}
 C {lab_pin.sym} 220 -120 0 1 {name=l43 lab=SRF}
 C {lab_pin.sym} 220 -150 0 1 {name=l44 lab=VSS}
-T {Source level 0.25 V: tail Vdsat plus the signal swing} 160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 30 0 0 {name=R1 W=1 L=14 mult=1 model=res_high_po spiceprefix=X}
+T {Source level near 0.19 V: tail Vdsat plus the signal swing} 160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 30 0 0 {name=R1 W=1 L=12 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 220 0 0 0 {name=l45 lab=SRF}
 C {lab_pin.sym} 220 60 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 200 30 0 0 {name=l47 lab=VSS}
 T {gm replica cascode holds the tail unit's drain at the tails' source level} 360 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M11 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M11 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 1 {name=l48 lab=VBT}
 C {lab_pin.sym} 380 -150 0 0 {name=l49 lab=VRFCM}
 C {lab_pin.sym} 420 -120 0 1 {name=l50 lab=XT}
 C {lab_pin.sym} 420 -150 0 1 {name=l51 lab=VSS}
-T {Tail unit W=10 L=0.5 at 50 uA} 360 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M12 L=0.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Tail unit W=10 L=0.15 at 50 uA} 360 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M12 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l52 lab=XT}
 C {lab_pin.sym} 380 50 0 0 {name=l53 lab=VBT}
 C {lab_pin.sym} 420 80 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 420 50 0 1 {name=l55 lab=VSS}
-T {quad replica: 1/20 of a switch (W=1.5 against 30) at 50 uA, the LO crossing density} 560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M13 L=0.15 W=2.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l56 lab=VLOCM}
-C {lab_pin.sym} 580 -150 0 0 {name=l57 lab=VLOCM}
+T {quad replica: W=9 at 200 uA, a little above the switches' density at the LO crossing} 560 -300 0 0 0.2 0.2 {}
+T {200 uA, four units, so VLOCM charges the limiter coupling caps well before LO_EN} 560 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M13 L=0.15 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 1 {name=l56 lab=VLICM}
+C {lab_pin.sym} 580 -150 0 0 {name=l57 lab=VLICM}
+T {VLOCM sits 0.2 V above the replica, on R5, to lift the quad sources at the LO crossing;} 560 -240 0 0 0.2 0.2 {}
+T {the limiter inputs take the replica level itself (VLICM), where its pair keeps headroom} 560 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R5 W=1 L=3.25 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 700 -280 0 1 {name=l200 lab=VLOCM}
+C {lab_pin.sym} 700 -220 0 1 {name=l201 lab=VLICM}
+C {lab_pin.sym} 680 -250 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 620 -120 0 1 {name=l58 lab=SLO}
 C {lab_pin.sym} 620 -150 0 1 {name=l59 lab=VSS}
-T {Quad source level 0.45 V} 560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 30 0 0 {name=R2 W=1 L=25 mult=1 model=res_high_po spiceprefix=X}
+T {Quad source level near 0.29 V} 560 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 30 0 0 {name=R2 W=4 L=18 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=l60 lab=SLO}
 C {lab_pin.sym} 620 60 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 600 30 0 0 {name=l62 lab=VSS}
@@ -170,6 +177,7 @@ C {iopin.sym} -600 -300 0 0 {name=p6 lab=VBL}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=VRFCM}
 C {iopin.sym} -600 -240 0 0 {name=p9 lab=VLOCM}
+C {iopin.sym} -600 -160 0 0 {name=p13 lab=VLICM}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=VREF}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=VSS}

@@ -13,6 +13,8 @@ C {iopin.sym} -1300 -350 0 0 {name=p4 lab=LON_I}
 C {iopin.sym} -1300 -320 0 0 {name=p5 lab=VBL}
 C {iopin.sym} -1300 -290 0 0 {name=p6 lab=VLOCM}
 C {iopin.sym} -1300 -260 0 0 {name=p7 lab=EN}
+C {iopin.sym} -1300 -170 0 0 {name=p10 lab=EN_B}
+C {iopin.sym} -1300 -140 0 0 {name=p11 lab=VINCM}
 C {iopin.sym} -1300 -230 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -1300 -200 0 0 {name=p9 lab=VSS}
 T {Input coupling: 0.80 pF, 97 % of the LO reaches the pair gates} -1000 -160 0 0 0.2 0.2 {}
@@ -22,15 +24,15 @@ C {lab_pin.sym} -940 -10 0 1 {name=l2 lab=LOP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -40 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -820 -70 0 1 {name=l3 lab=GN}
 C {lab_pin.sym} -820 -10 0 1 {name=l4 lab=LON}
-T {Gate bias to VLOCM: 10 kohm, corner near 20 MHz} -1000 60 0 0 0.2 0.2 {}
-T {VLOCM falls to VSS in power-down, so the pair stays off with the LO running} -1000 90 0 0 0.2 0.2 {}
+T {Gate bias to VINCM (the RF gate level): 10 kohm, corner near 20 MHz} -1000 60 0 0 0.2 0.2 {}
+T {Below VLOCM, so the pair stays saturated at the output trough; falls to VSS in power-down} -1000 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -940 180 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -940 150 0 1 {name=l5 lab=GP}
-C {lab_pin.sym} -940 210 0 1 {name=l6 lab=VLOCM}
+C {lab_pin.sym} -940 210 0 1 {name=l6 lab=VINCM}
 C {lab_pin.sym} -960 180 0 0 {name=l7 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -820 180 0 0 {name=R2 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -820 150 0 1 {name=l8 lab=GN}
-C {lab_pin.sym} -820 210 0 1 {name=l9 lab=VLOCM}
+C {lab_pin.sym} -820 210 0 1 {name=l9 lab=VINCM}
 C {lab_pin.sym} -840 180 0 0 {name=l10 lab=VSS}
 T {Loads: 0.8 kohm each (0.71 to 0.93 kohm over the corners)} -200 -420 0 0 0.2 0.2 {}
 T {Longer loads lose swing at ss_hot, where the pair reaches triode at the output trough} -200 -390 0 0 0.2 0.2 {}
@@ -55,13 +57,26 @@ C {lab_pin.sym} 260 -50 0 1 {name=l23 lab=CS}
 C {lab_pin.sym} 260 -80 0 1 {name=l24 lab=VSS}
 T {Enable switch: 60 to 80 mV at full current} -200 0 0 0 0.2 0.2 {}
 T {In series with the tail, so VBL stays settled while EN is low and the swing returns within a period} -200 30 0 0 0.2 0.2 {}
+T {While EN is low the tail runs through M5 and M6, half into each load, so the output} 400 -170 0 0 0.2 0.2 {}
+T {common mode and the quad gates do not move when the LO is enabled} 400 -140 0 0 0.2 0.2 {}
+T {Dump pair: W=10, small, because its drains load the LO outputs} 400 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -20 0 0 {name=M5 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -50 0 1 {name=l43 lab=ON}
+C {lab_pin.sym} 420 -20 0 0 {name=l44 lab=EN_B}
+C {lab_pin.sym} 460 10 0 1 {name=l45 lab=TAIL}
+C {lab_pin.sym} 460 -20 0 1 {name=l46 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=M6 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -50 0 1 {name=l47 lab=OP}
+C {lab_pin.sym} 580 -20 0 0 {name=l48 lab=EN_B}
+C {lab_pin.sym} 620 10 0 1 {name=l49 lab=TAIL}
+C {lab_pin.sym} 620 -20 0 1 {name=l50 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 140 110 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 80 0 1 {name=l25 lab=CS}
 C {lab_pin.sym} 120 110 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 160 140 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 160 110 0 1 {name=l28 lab=VSS}
-T {Tail: 38 fingers of the VBL unit (W=5 L=0.5, 50 uA each), 1.8 mA at tt against the 2.0 mA budget} -200 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=190 nf=38 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Tail: 46 fingers of the VBL unit (W=5 L=0.5, 50 uA each), 2.3 mA at tt, for the wider quad} -200 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=230 nf=46 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 120 280 0 0 {name=l30 lab=VBL}
 C {lab_pin.sym} 160 310 0 1 {name=l31 lab=VSS}
@@ -75,7 +90,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -40 0 0 {name=C4 W=26 L=26 MF=1 model=cap_
 C {lab_pin.sym} 980 -70 0 1 {name=l35 lab=LON_I}
 C {lab_pin.sym} 980 -10 0 1 {name=l36 lab=ON}
 T {Quad gate bias to VLOCM: 10 kohm, twelve times the load, so it costs little swing} 800 60 0 0 0.2 0.2 {}
-T {The quad gate common mode dips when EN rises and recovers in about 20 ns} 800 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 860 180 0 0 {name=R5 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 860 150 0 1 {name=l37 lab=LOP_I}
 C {lab_pin.sym} 860 210 0 1 {name=l38 lab=VLOCM}
