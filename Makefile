@@ -46,7 +46,7 @@ demo: all
 	@signoff sim signoff/erdgilbertmixer.toml conversion --corner tt --samples 0 --out build/demo/conversion \
 	  | grep -E '^conversion' | tr ',' '\n' | grep -E 'gain_db|power_mw'
 	@signoff sim signoff/erdgilbertmixer.toml twotone --corner tt --out build/demo/twotone \
-	  | grep -E '^twotone' | tr ',' '\n' | grep -E 'iip3_dbm|tone_dbm'
+	  | grep -E '^twotone' | tr ',' '\n' | grep -E '(^|[ :])(iip3|tone_[0-9]+|iip3_[0-9]+)_dbm='
 
 
 clean:

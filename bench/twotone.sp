@@ -41,16 +41,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref bias_en lo_en if_en mixer_analog
 rload ifp ifn 2k
 cload ifp ifn 0.25p
 
-* stack nodes and devices for the headroom figures
-.save v(ifp) v(ifn) v(rfp) v(rfn)
-.save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.xgm.sp) v(xdut.xcore.xgm.sn)
-.save @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+.save v(ifp) v(ifn)
 
 .control
 set num_threads=1
@@ -59,26 +50,7 @@ set wr_vecnames
 option numdgt=10
 tran 2p 60n 0 2p
 let if_diff = v(ifp) - v(ifn)
-let rf_diff = v(rfp) - v(rfn)
-let sp = v(xdut.xcore.xgm.sp)
-let sn = v(xdut.xcore.xgm.sn)
-let dp = v(xdut.xcore.dp)
-let dn = v(xdut.xcore.dn)
-let tail_p = sp - @m.xdut.xcore.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_n = sn - @m.xdut.xcore.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_p = dp - sp - @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_n = dn - sn - @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_1 = v(ifp) - dp - @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_2 = v(ifn) - dp - @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_3 = v(ifn) - dn - @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_4 = v(ifp) - dn - @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let id_p = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
-let id_n = @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[id]
-let id_1 = @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
-let id_2 = @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
-let id_3 = @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id]
-let id_4 = @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
-linearize if_diff rf_diff tail_p tail_n gm_p gm_n quad_1 quad_2 quad_3 quad_4 id_p id_n id_1 id_2 id_3 id_4
-wrdata twotone.txt if_diff rf_diff tail_p tail_n gm_p gm_n quad_1 quad_2 quad_3 quad_4 id_p id_n id_1 id_2 id_3 id_4
+linearize if_diff
+wrdata twotone.txt if_diff
 .endc
 .end

@@ -223,26 +223,133 @@ proc measure::crossing {times values level edge {after -1e30}} {
     error "measure: no $edge through $level"
 }
 
-# Next two-tone level, given the runs so far as {tone_dbm iip3_dbm ...}. The level wanted is 10 dB
-# below the intercept, and the intercept itself moves with the level where IM3 does not grow 3:1,
-# so after the first run a secant step on tone - (iip3 - 10) replaces the plain update.
-proc measure::next_tone {runs} {
-    if {[llength $runs] < 2 || [llength $runs] % 2} {
-        error "measure: the runs are pairs of tone and intercept, not '$runs'"
+# Two-tone readings as {level intercept} pairs in ascending level, each with g = IIP3 - 10 - level.
+# Every value must be a plain number and every level read once.
+proc measure::readings {levels intercepts} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {[llength $levels] == 0} {
+        error "measure: no two-tone readings"
     }
-    lassign [lrange $runs end-1 end] tone iip3
-    set miss [expr {$tone - ($iip3 - 10.0)}]
-    if {[llength $runs] == 2} {
-        return [expr {$iip3 - 10.0}]
+    if {[llength $levels] != [llength $intercepts]} {
+        error "measure: [llength $levels] tone levels against [llength $intercepts] intercepts"
     }
-    lassign [lrange $runs end-3 end-2] previous_tone previous_iip3
-    set previous_miss [expr {$previous_tone - ($previous_iip3 - 10.0)}]
-    if {$miss == $previous_miss || $tone == $previous_tone} {
-        return [expr {$iip3 - 10.0}]
+    set pairs {}
+    foreach level $levels intercept $intercepts {
+        foreach value [list $level $intercept] {
+            if {![regexp $number $value]} {
+                error "measure: '$value' is not a number"
+            }
+        }
+        lappend pairs [list [expr {double($level)}] [expr {double($intercept)}]]
     }
-    return [expr {$tone - $miss * ($tone - $previous_tone) / ($miss - $previous_miss)}]
+    set pairs [lsort -real -index 0 $pairs]
+    set previous {}
+    set sorted {}
+    foreach pair $pairs {
+        lassign $pair level intercept
+        if {$previous ne {} && $level == $previous} {
+            error "measure: the tone level $level is read twice"
+        }
+        set previous $level
+        lappend sorted [list $level $intercept [expr {$intercept - 10.0 - $level}]]
+    }
+    return $sorted
 }
 
-proc measure::tone_settled {tone iip3} {
-    expr {abs($tone - ($iip3 - 10.0)) <= 0.5}
+# Where g first falls to zero or below, going up in level: {below} when it is already there at the
+# lowest level, {above} when it stays positive over every level, or {between level intercept} with
+# both interpolated linearly in level between the two reads around the crossing.
+proc measure::iip3_crossing {levels intercepts} {
+    set previous {}
+    foreach reading [readings $levels $intercepts] {
+        lassign $reading level intercept g
+        if {$g <= 0.0} {
+            if {$previous eq {}} {
+                return below
+            }
+            lassign $previous low_level low_intercept low_g
+            set fraction [expr {$low_g / ($low_g - $g)}]
+            return [list between [expr {$low_level + $fraction * ($level - $low_level)}] \
+                [expr {$low_intercept + $fraction * ($intercept - $low_intercept)}]]
+        }
+        set previous $reading
+    }
+    return above
+}
+
+# The specification's intercept lies where the tones are 10 dB below it, where g crosses zero.
+# Reads count from the lowest level up to the first with g <= 0, together with the intercept at
+# the crossing, and the figure is the least of them. Where g stays positive the crossing lies above
+# the highest level, whose level + 10 dB then bounds the figure.
+proc measure::iip3_figure {levels intercepts} {
+    set candidates {}
+    foreach reading [readings $levels $intercepts] {
+        lassign $reading level intercept g
+        lappend candidates $intercept
+        if {$g <= 0.0} {
+            break
+        }
+    }
+    set crossing [iip3_crossing $levels $intercepts]
+    switch -- [lindex $crossing 0] {
+        between {
+            lappend candidates [lindex $crossing 2]
+        }
+        above {
+            lappend candidates [expr {$level + 10.0}]
+        }
+    }
+    return [tcl::mathfunc::min {*}$candidates]
+}
+
+# Next two-tone level, or {} once g has turned non-positive or the highest level is read. A secant
+# on g through the two highest levels aims 2 dB past the crossing, because the intercept rises with
+# level near clipping and a secant aimed at the crossing falls short. The step is at most 8 dB,
+# and 6 dB where g does not fall with level.
+proc measure::next_level {levels intercepts {highest 6.0}} {
+    set sorted [readings $levels $intercepts]
+    foreach reading $sorted {
+        if {[lindex $reading 2] <= 0.0} {
+            return {}
+        }
+    }
+    lassign [lindex $sorted end] top top_intercept top_g
+    if {$top >= $highest} {
+        return {}
+    }
+
+    set step 6.0
+    if {[llength $sorted] >= 2} {
+        lassign [lindex $sorted end-1] below below_intercept below_g
+        if {$top_g < $below_g} {
+            set step [expr {$top_g * ($top - $below) / ($below_g - $top_g) + 2.0}]
+            set step [expr {min($step, 8.0)}]
+        }
+    }
+    return [expr {min($top + $step, double($highest))}]
+}
+
+# IM3 slope in dB a dB between two levels, from the intercepts read there at a fixed gain.
+# The input-referred IM3 power is 3 L - 2 IIP3, so an ideal cubic gives 3.
+proc measure::im3_slope {low_level low_iip3 high_level high_iip3} {
+    if {$high_level == $low_level} {
+        error "measure: no slope between two reads at $low_level dBm"
+    }
+    return [expr {3.0 - 2.0 * ($high_iip3 - $low_iip3) / ($high_level - $low_level)}]
+}
+
+# Gain in dB at one frequency from two reads around it. A single pole's 1/|H|^2 is linear in the
+# square of frequency, so the interpolation is exact for one pole and a flat gain.
+proc measure::db_between {low_frequency low_db high_frequency high_db frequency} {
+    set span [expr {$high_frequency ** 2 - $low_frequency ** 2}]
+    if {$span == 0} {
+        error "measure: two reads at one frequency, $low_frequency"
+    }
+    set low [expr {pow(10.0, -$low_db / 10.0)}]
+    set high [expr {pow(10.0, -$high_db / 10.0)}]
+    set inverse [expr {$low + ($high - $low) * ($frequency ** 2 - $low_frequency ** 2) / $span}]
+    if {$inverse <= 0} {
+        error "measure: no gain at $frequency Hz from $low_db dB and $high_db dB"
+    }
+    return [expr {-10.0 * log10($inverse)}]
 }

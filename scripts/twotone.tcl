@@ -1,4 +1,4 @@
-# Two-tone IIP3 with the tone level iterated to 10 dB below the intercept.
+# Two-tone IIP3 read where the tones sit 10 dB below the intercept.
 # Runs bench/twotone.sp through ngspice with the corner's header and netlist from signoff.
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -7,8 +7,9 @@ set folder $env(SIGNOFF_DIR)
 set template [file join $root bench twotone.sp]
 set from 40e-9
 set to 60e-9
-set max_runs 4
-set first_tone_dbm -13.0
+set first_levels {-19.0 -13.0}
+set max_runs 5
+set highest_dbm 6.0
 set gain_tone_dbm -30.0
 
 # ngspice writes its tables into the run folder
@@ -50,41 +51,6 @@ proc simulate {name parameters} {
     return $table
 }
 
-proc least_over {table names} {
-    global from to
-    set time [measure::column $table time]
-    set least {}
-    foreach name $names {
-        lassign [measure::window $time [measure::column $table $name] $from $to 1] span values
-        foreach value $values {
-            if {$least eq {} || $value < $least} {
-                set least $value
-            }
-        }
-    }
-    return $least
-}
-
-# A switch's headroom counts only while it carries a quarter of its tail or more
-proc least_conducting {table pairs threshold} {
-    global from to
-    set time [measure::column $table time]
-    set least {}
-    foreach {margin current} $pairs {
-        lassign [measure::window $time [measure::column $table $margin] $from $to 1] span margins
-        lassign [measure::window $time [measure::column $table $current] $from $to 1] span currents
-        foreach value $margins flow $currents {
-            if {$flow >= $threshold && ($least eq {} || $value < $least)} {
-                set least $value
-            }
-        }
-    }
-    if {$least eq {}} {
-        error "twotone: no switch conducted in the window"
-    }
-    return $least
-}
-
 # EMF-to-IF gains at the IM3 frequencies, from small tones at 2.30 and 2.60 GHz
 set table [simulate gain [list tone_dbm $gain_tone_dbm f1 2.30g f2 2.60g]]
 set time [measure::column $table time]
@@ -92,59 +58,65 @@ set if_diff [measure::column $table if_diff]
 set emf [measure::emf_of_dbm $gain_tone_dbm]
 set gain_low [expr {[measure::amplitude $time $if_diff 100e6 $from $to] / $emf}]
 set gain_high [expr {[measure::amplitude $time $if_diff 400e6 $from $to] / $emf}]
-puts [format "gain_100_db = %.4f" [measure::db20 $gain_low]]
-puts [format "gain_400_db = %.4f" [measure::db20 $gain_high]]
+set gain_low_db [measure::db20 $gain_low]
+set gain_high_db [measure::db20 $gain_high]
+puts [format "gain_100_db = %.4f" $gain_low_db]
+puts [format "gain_400_db = %.4f" $gain_high_db]
 
-# Two tones, level moved to the last intercept less 10 dB
-set tone_dbm $first_tone_dbm
-set converged 0
-set measured {}
+# Two tones at -19 and -13 dBm, then up toward the level 10 dB below the intercept
+set levels {}
+set intercepts {}
+set tone_dbm [lindex $first_levels 0]
 for {set run 1} {$run <= $max_runs} {incr run} {
     set table [simulate twotone$run [list tone_dbm $tone_dbm f1 2.40g f2 2.50g]]
     set time [measure::column $table time]
     set if_diff [measure::column $table if_diff]
     set iip3_low [measure::iip3_dbm $tone_dbm [measure::amplitude $time $if_diff 100e6 $from $to] $gain_low]
     set iip3_high [measure::iip3_dbm $tone_dbm [measure::amplitude $time $if_diff 400e6 $from $to] $gain_high]
-    set iip3 [lindex [measure::least [list low $iip3_low high $iip3_high]] 1]
-    puts [format "run %d: tone %.2f dBm, IIP3 %.2f dBm (IM3 at 100 MHz %.2f, at 400 MHz %.2f)" \
-        $run $tone_dbm $iip3 $iip3_low $iip3_high]
-    lappend measured $tone_dbm $iip3
-    if {$run == 1} {
-        set first_table $table
+    lassign [measure::least [list 100 $iip3_low 400 $iip3_high]] product iip3
+    lappend levels $tone_dbm
+    lappend intercepts $iip3
+    dict set worse $tone_dbm $product
+    dict set read $tone_dbm 100 $iip3_low
+    dict set read $tone_dbm 400 $iip3_high
+
+    puts [format "tone_%d_dbm = %.4f" $run $tone_dbm]
+    puts [format "iip3_%d_dbm = %.4f" $run $iip3]
+    puts [format "iip3_100_%d_dbm = %.4f" $run $iip3_low]
+    puts [format "iip3_400_%d_dbm = %.4f" $run $iip3_high]
+    puts [format "g_%d_db = %.4f" $run [expr {$iip3 - 10.0 - $tone_dbm}]]
+
+    # fundamentals at 200 and 300 MHz against the small-signal gain there
+    if {$tone_dbm == -13.0} {
+        set emf [measure::emf_of_dbm $tone_dbm]
+        set compression {}
+        foreach frequency {200e6 300e6} {
+            set small [measure::db_between 100e6 $gain_low_db 400e6 $gain_high_db $frequency]
+            set large [measure::db20 [expr {[measure::amplitude $time $if_diff $frequency $from $to] / $emf}]]
+            lappend compression [expr {$small - $large}]
+        }
+        puts [format "compression_13_db = %.4f" [tcl::mathfunc::max {*}$compression]]
     }
-    if {[measure::tone_settled $tone_dbm $iip3]} {
-        set converged 1
-        break
+
+    if {$run < [llength $first_levels]} {
+        set tone_dbm [lindex $first_levels $run]
+    } else {
+        set tone_dbm [measure::next_level $levels $intercepts $highest_dbm]
+        if {$tone_dbm eq {}} {
+            break
+        }
     }
-    if {$run < $max_runs} {
-        set tone_dbm [measure::next_tone $measured]
-    }
 }
+puts "runs = [llength $levels]"
 
-puts [format "tone_dbm = %.4f" $tone_dbm]
-puts [format "iip3_100_dbm = %.4f" $iip3_low]
-puts [format "iip3_400_dbm = %.4f" $iip3_high]
-puts "runs = [expr {min($run, $max_runs)}]"
+# IM3 grows 3 dB a dB only while the stack stays weakly nonlinear; the worse product at -13 dBm
+set product [dict get $worse -13.0]
+set slope [measure::im3_slope -19.0 [dict get $read -19.0 $product] -13.0 [dict get $read -13.0 $product]]
+puts [format "im3_slope_db_per_db = %.3f" $slope]
 
-# IM3 grows 3 dB a dB only while the stack stays weakly nonlinear
-if {[llength $measured] >= 4} {
-    lassign [lrange $measured end-3 end] previous_tone previous_iip3 last_tone last_iip3
-    puts [format "im3_slope_db_per_db = %.3f" [expr {3.0 - 2.0 * ($last_iip3 - $previous_iip3) / ($last_tone - $previous_tone)}]]
+lassign [measure::iip3_crossing $levels $intercepts] where crossing_dbm crossing_iip3
+if {$where eq "between"} {
+    puts [format "crossing_tone_dbm = %.4f" $crossing_dbm]
+    puts [format "crossing_iip3_dbm = %.4f" $crossing_iip3]
 }
-
-if {$converged} {
-    puts [format "iip3_dbm = %.4f" $iip3]
-} else {
-    puts "the tone level did not settle within 0.5 dB of IIP3 - 10 dB in $max_runs runs, so no iip3_dbm"
-}
-
-# Headroom of the stack and current of each quad side, over the window of the first run
-# (tones at -13 dBm, the level of an intercept at -3 dBm) and of the last
-foreach {suffix which} {first first_table last table} {
-    set data [set $which]
-    puts [format "margin_tail_%s_mv = %.1f" $suffix [expr {1e3 * [least_over $data {tail_p tail_n}]}]]
-    puts [format "margin_gm_%s_mv = %.1f" $suffix [expr {1e3 * [least_over $data {gm_p gm_n}]}]]
-    set quad [least_conducting $data {quad_1 id_1 quad_2 id_2 quad_3 id_3 quad_4 id_4} 0.5e-3]
-    puts [format "margin_quad_%s_mv = %.1f" $suffix [expr {1e3 * $quad}]]
-    puts [format "quad_current_min_%s_ma = %.4f" $suffix [expr {1e3 * [least_over $data {id_p id_n}]}]]
-}
+puts [format "iip3_dbm = %.4f" [measure::iip3_figure $levels $intercepts]]

@@ -125,32 +125,204 @@ test iip3-zero "no IM3 product is no intercept" -body {
     measure::iip3_dbm -16.0 0.0 $a1
 } -returnCodes error -match glob -result {*positive*}
 
-# Tone level iteration: with an intercept that rises 0.8 dB a dB of level, iip3 = 8 + 0.8 (tone + 5),
-# tone - (iip3 - 10) is zero at tone = 10 dBm
-proc rising_iip3 {tone} { expr {8.0 + 0.8 * ($tone + 5.0)} }
-set rising_root [expr {(8.0 + 4.0 - 10.0) / 0.2}]
+# Intercept figure. g = IIP3 - 10 - level; the readings are given as levels and intercepts.
+# Falling: IIP3 = 4 - 0.5 (L + 19) gives g = 13, 4, -5 at -19, -13, -7 dBm, a crossing at
+# -13 + 6 * 4/9 dBm where the intercept is 1 - 3 * 4/9 dBm, and the read at -7 dBm counts.
+set falling_levels {-19.0 -13.0 -7.0}
+set falling_intercepts {4.0 1.0 -2.0}
 
-test tone-first "the first step is the intercept less 10 dB" -body {
-    measure::next_tone [list -13.0 [rising_iip3 -13.0]]
-} -match near -result [list [expr {[rising_iip3 -13.0] - 10.0}] 1e-9]
+test figure-falling "a falling intercept counts down to the first negative g" -body {
+    measure::iip3_figure $falling_levels $falling_intercepts
+} -match near -result {-2.0 1e-9}
 
-test tone-secant "a secant step lands on a straight line's root" -body {
-    set first [list -13.0 [rising_iip3 -13.0]]
-    set second [measure::next_tone $first]
-    measure::next_tone [concat $first [list $second [rising_iip3 $second]]]
-} -match near -result [list $rising_root 1e-9]
+test figure-falling-order "the falling reads in descending order" -body {
+    measure::iip3_figure [lreverse $falling_levels] [lreverse $falling_intercepts]
+} -match near -result {-2.0 1e-9}
 
-test tone-secant-order "the root does not depend on the order of the two runs" -body {
-    measure::next_tone [list -4.0 [rising_iip3 -4.0] -13.0 [rising_iip3 -13.0]]
-} -match near -result [list $rising_root 1e-9]
+test crossing-falling "the falling crossing, level and intercept" -body {
+    lassign [measure::iip3_crossing $falling_levels $falling_intercepts] where level intercept
+    list $where [format %.4f $level] [format %.4f $intercept]
+} -result {between -10.3333 -0.3333}
 
-test tone-settled "within 0.5 dB of the intercept less 10 dB" -body {
-    list [measure::tone_settled -13.0 -2.6] [measure::tone_settled -13.0 -3.6] [measure::tone_settled -13.6 -3.0]
-} -result {1 0 0}
+test crossing-falling-order "the falling crossing in descending order" -body {
+    lassign [measure::iip3_crossing [lreverse $falling_levels] [lreverse $falling_intercepts]] where level intercept
+    list $where [format %.4f $level] [format %.4f $intercept]
+} -result {between -10.3333 -0.3333}
 
-test tone-odd "an unpaired run list fails" -body {
-    measure::next_tone {-13.0}
-} -returnCodes error -match glob -result {*pairs*}
+# Rising: IIP3 = 2 + 0.5 (L + 13) gives g = 8, 5, 2, -1 at -19, -13, -7, -1 dBm and a crossing at
+# -3 dBm on 7 dBm; the lowest level's read is the least
+set rising_levels {-19.0 -13.0 -7.0 -1.0}
+set rising_intercepts {-1.0 2.0 5.0 8.0}
+
+test figure-rising "a rising intercept gives its lowest read" -body {
+    measure::iip3_figure $rising_levels $rising_intercepts
+} -match near -result {-1.0 1e-9}
+
+test figure-rising-order "the rising reads in descending order" -body {
+    measure::iip3_figure [lreverse $rising_levels] [lreverse $rising_intercepts]
+} -match near -result {-1.0 1e-9}
+
+test crossing-rising "the rising crossing sits 10 dB below its intercept" -body {
+    lassign [measure::iip3_crossing $rising_levels $rising_intercepts] where level intercept
+    list $where [format %.4f $level] [format %.4f $intercept]
+} -result {between -3.0000 7.0000}
+
+# Never settled: g stays positive, so the crossing lies above the highest level
+test figure-unsettled "g positive everywhere, reads below the highest level plus 10 dB" -body {
+    measure::iip3_figure {-19.0 -13.0 -4.31 5.99} {1.0 1.35 7.22 17.51}
+} -match near -result {1.0 1e-9}
+
+test figure-unsettled-order "the same reads in descending order" -body {
+    measure::iip3_figure {5.99 -4.31 -13.0 -19.0} {17.51 7.22 1.35 1.0}
+} -match near -result {1.0 1e-9}
+
+test figure-unsettled-bound "g positive everywhere, highest level plus 10 dB below every read" -body {
+    measure::iip3_figure {-19.0 -13.0 -7.0} {20.0 18.0 16.0}
+} -match near -result {3.0 1e-9}
+
+test figure-unsettled-bound-order "the bound with the reads in descending order" -body {
+    measure::iip3_figure {-7.0 -13.0 -19.0} {16.0 18.0 20.0}
+} -match near -result {3.0 1e-9}
+
+test crossing-unsettled "g positive everywhere is a crossing above" -body {
+    measure::iip3_crossing {-19.0 -13.0 -7.0} {20.0 18.0 16.0}
+} -result above
+
+# Overshoot: the crossing lies between -13 and -7 dBm (g = 7, -0.5); a read above it does not
+# count, lower or higher, and a second crossing above is not the crossing
+set overshoot_levels {-19.0 -13.0 -7.0 -1.0}
+
+test figure-overshoot-lower "a lower read above the crossing does not count" -body {
+    measure::iip3_figure $overshoot_levels {5.0 4.0 2.5 -5.0}
+} -match near -result {2.5 1e-9}
+
+test figure-overshoot-lower-order "the lower overshoot in descending order" -body {
+    measure::iip3_figure [lreverse $overshoot_levels] {-5.0 2.5 4.0 5.0}
+} -match near -result {2.5 1e-9}
+
+test figure-overshoot-higher "a higher read above the crossing does not count" -body {
+    measure::iip3_figure $overshoot_levels {5.0 4.0 2.5 15.0}
+} -match near -result {2.5 1e-9}
+
+test figure-overshoot-higher-order "the higher overshoot in descending order" -body {
+    measure::iip3_figure [lreverse $overshoot_levels] {15.0 2.5 4.0 5.0}
+} -match near -result {2.5 1e-9}
+
+test crossing-overshoot "the first crossing, not one above it" -body {
+    lassign [measure::iip3_crossing {-19.0 -13.0 -7.0 -1.0 5.0} {5.0 4.0 2.5 15.0 0.0}] where level intercept
+    list $where [format %.4f $level] [format %.4f $intercept]
+} -result {between -7.4000 2.6000}
+
+# Crossing between -19 and -13 dBm: g = 9, -1, so the crossing is at -13.6 dBm on -3.6 dBm,
+# and the read of -8 dBm at -7 dBm lies above it
+test figure-early "a crossing between -19 and -13 dBm" -body {
+    measure::iip3_figure {-19.0 -13.0 -7.0} {0.0 -4.0 -8.0}
+} -match near -result {-4.0 1e-9}
+
+test figure-early-order "the early crossing in descending order" -body {
+    measure::iip3_figure {-7.0 -13.0 -19.0} {-8.0 -4.0 0.0}
+} -match near -result {-4.0 1e-9}
+
+test crossing-early "the early crossing, level and intercept" -body {
+    lassign [measure::iip3_crossing {-13.0 -19.0} {-4.0 0.0}] where level intercept
+    list $where [format %.4f $level] [format %.4f $intercept]
+} -result {between -13.6000 -3.6000}
+
+test figure-below "g negative at -19 dBm leaves the read there" -body {
+    list [measure::iip3_crossing {-19.0 -13.0} {-10.0 -12.0}] [measure::iip3_figure {-13.0 -19.0} {-12.0 -10.0}]
+} -result {below -10.0}
+
+# Garbled readings
+test figure-empty "no readings fail" -body {
+    measure::iip3_figure {} {}
+} -returnCodes error -match glob -result {*no two-tone*}
+
+test figure-lengths "more levels than intercepts fail" -body {
+    measure::iip3_figure {-19.0 -13.0} {2.0}
+} -returnCodes error -match glob -result {*against*}
+
+test figure-word "a word for an intercept fails" -body {
+    measure::iip3_figure {-19.0 -13.0} {2.0 high}
+} -returnCodes error -match glob -result {*not a number*}
+
+test figure-nan "a NaN intercept fails" -body {
+    measure::iip3_figure {-19.0 -13.0} {2.0 NaN}
+} -returnCodes error -match glob -result {*not a number*}
+
+test figure-twice "a level read twice fails" -body {
+    measure::iip3_figure {-19.0 -13.0 -13} {2.0 2.5 2.4}
+} -returnCodes error -match glob -result {*twice*}
+
+test level-garbled "the level choice checks its readings too" -body {
+    measure::next_level {-19.0 -13.0} {2.0}
+} -returnCodes error -match glob -result {*against*}
+
+# Next level. A flat intercept of 2.5 dBm gives g = -7.5 - L, whose crossing at -7.5 dBm a secant
+# finds at once; the step aims 2 dB past it. With g = 2 and 5.5 at -9 and -13 dBm the root is
+# 16/7 dB above -9 dBm.
+test level-secant "a secant through a straight g, 2 dB past its root" -body {
+    measure::next_level {-19.0 -13.0} {2.5 2.5}
+} -match near -result {-5.5 1e-9}
+
+test level-secant-order "the secant in descending order" -body {
+    measure::next_level {-13.0 -19.0} {2.5 2.5}
+} -match near -result {-5.5 1e-9}
+
+test level-secant-top "the secant uses the two highest levels" -body {
+    measure::next_level {-19.0 -13.0 -9.0} {0.0 2.5 3.0}
+} -match near -result {-4.7142857143 1e-9}
+
+test level-slow "a slowly falling g steps 8 dB" -body {
+    measure::next_level {-19.0 -13.0} {1.0 6.5}
+} -match near -result {-5.0 1e-9}
+
+test level-near "a crossing just above steps a little over 2 dB" -body {
+    measure::next_level {-19.0 -13.0} {1.0 -2.9}
+} -match near -result {-10.9393939394 1e-9}
+
+test level-rising "a rising g steps 6 dB" -body {
+    measure::next_level {-19.0 -13.0} {1.0 14.0}
+} -match near -result {-7.0 1e-9}
+
+test level-single "one read steps 6 dB" -body {
+    measure::next_level {-19.0} {1.0}
+} -match near -result {-13.0 1e-9}
+
+test level-crossed "no level once g has turned negative" -body {
+    measure::next_level {-19.0 -13.0 -7.0} {4.0 1.0 -2.0}
+} -result {}
+
+test level-highest "no level above the highest" -body {
+    list [measure::next_level {-19.0 -13.0 3.0} {1.0 14.0 30.0} 6.0] [measure::next_level {0.0 6.0} {20.0 30.0} 6.0]
+} -result {6.0 {}}
+
+# IM3 slope: a fixed intercept is a cubic's 3 dB a dB; an intercept rising 0.5 dB a dB gives 2
+test slope-cubic "a fixed intercept is slope 3" -body {
+    measure::im3_slope -19.0 2.5 -13.0 2.5
+} -match near -result {3.0 1e-9}
+
+test slope-rising "an intercept rising 0.5 dB a dB" -body {
+    list [measure::im3_slope -19.0 2.0 -13.0 5.0] [measure::im3_slope -13.0 5.0 -19.0 2.0]
+} -result {2.0 2.0}
+
+test slope-same "one level twice fails" -body {
+    measure::im3_slope -13.0 2.0 -13.0 2.5
+} -returnCodes error -match glob -result {*no slope*}
+
+# Gain between two IF reads: one pole at 300 MHz under 10 dB of gain, read at 100 and 400 MHz
+proc pole_db {frequency} { expr {10.0 - 10.0 * log10(1.0 + ($frequency / 300e6) ** 2)} }
+
+test between-pole "one pole read at 100 and 400 MHz, at 200 MHz" -body {
+    measure::db_between 100e6 [pole_db 100e6] 400e6 [pole_db 400e6] 200e6
+} -match near -result [list [pole_db 200e6] 1e-9]
+
+test between-flat "a flat gain stays flat" -body {
+    measure::db_between 100e6 7.0 400e6 7.0 300e6
+} -match near -result {7.0 1e-9}
+
+test between-same "two reads at one frequency fail" -body {
+    measure::db_between 100e6 7.0 100e6 6.0 300e6
+} -returnCodes error -match glob -result {*one frequency*}
 
 # Worst pick
 test least-first "the lower of two, lower first" -body {

@@ -65,6 +65,11 @@ from the schematic, and each names the bench and corner that gave it.
   3, because the envelope at IIP3 - 10 dB reaches the point where one gm device cuts off. A plain
   update (tone = IIP3 - 10) had not settled after four runs at tt. A secant step on tone - (IIP3 - 10)
   settles within 0.5 dB at tt, ss_cold and ff_hot.
+- **The level search read a flattering intercept.** Near clipping the intercept rises with the tone
+  level, so the search that climbed until the tones sat 10 dB below it settled at -4.77 dBm tones on
+  5.44 dBm at tt, and found no level at all at ss_hot. The bench now reads at -19 and -13 dBm and steps
+  up at most three times toward the level where IIP3 - 10 dB meets the tone, and reports the lowest
+  intercept read up to that crossing (twotone bench, schematic: 2.47 dBm at tt, 1.01 dBm at ss_hot).
 - **noise: the second .noise run is not plot noise3** after a reset. The deck writes each table right
   after its own run.
 - **A measure after linearize found no vector**, because linearize makes a new plot. The averages are
