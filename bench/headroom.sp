@@ -42,7 +42,7 @@ rload ifp ifn 2k
 cload ifp ifn 0.25p
 
 * stack nodes and devices for the headroom figures
-.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lop_i) v(xdut.lon_i)
+.save v(ifp) v(ifn) v(rfp) v(rfn)
 .save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.xgm.sp) v(xdut.xcore.xgm.sn)
 .save @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xcore.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
@@ -79,13 +79,7 @@ let id_2 = @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
 let id_3 = @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id]
 let id_4 = @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
 let if_cm = (v(ifp) + v(ifn))/2
-let lop = v(xdut.lop_i)
-let lon = v(xdut.lon_i)
-let vsp = v(xdut.xcore.xgm.sp)
-let vdp = v(xdut.xcore.dp)
-let vifp = v(ifp)
-let vifn = v(ifn)
-linearize if_diff rf_diff if_cm lop lon vsp vdp vifp vifn tail_p tail_n gm_p gm_n quad_1 quad_2 quad_3 quad_4 id_p id_n id_1 id_2 id_3 id_4
-wrdata headroom.txt if_diff rf_diff if_cm lop lon vsp vdp vifp vifn tail_p tail_n gm_p gm_n quad_1 quad_2 quad_3 quad_4 id_p id_n id_1 id_2 id_3 id_4
+linearize if_diff rf_diff if_cm tail_p tail_n gm_p gm_n quad_1 quad_2 quad_3 quad_4 id_p id_n id_1 id_2 id_3 id_4
+wrdata headroom.txt if_diff rf_diff if_cm tail_p tail_n gm_p gm_n quad_1 quad_2 quad_3 quad_4 id_p id_n id_1 id_2 id_3 id_4
 .endc
 .end
