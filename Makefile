@@ -33,6 +33,7 @@ test: unit signoff
 unit: all
 	tclsh tests/measure.test
 	tclsh tests/loopgain.test
+	tclsh tests/merge_fingers.test
 	$(MAKE) -s sequencer-test
 
 signoff: all
