@@ -42,11 +42,18 @@ from the schematic, and each names the bench and corner that gave it.
 - **ff_hot binds, not ss_hot,** because res_high_po is low there. The load length balances the two.
 - **A 2.7 kohm quad-gate bias resistor shunted the load through the coupling cap** and cost 5 % of the
   swing. It is now 10 kohm.
-- **Quad-gate common mode drops to about 0.3 V when the limiter is enabled.** The limiter's output common
-  mode steps down by I R / 2 and the coupling caps pass it to the quad gates, which recover through
-  10 kohm in about 100 ns at ss_hot. LO_EN comes 150 ns before the IF clamp opens, so the wake bench
-  does not see it (gain error 0.020 dB at ss_hot), but it is a large event that a later revision should
-  remove.
+- **Quad-gate common mode dropped to about 0.3 V when the limiter was enabled.** The limiter's output
+  common mode stepped down by I R / 2 and the coupling caps passed it to the quad gates, which recovered
+  through 10 kohm in about 100 ns at ss_hot. The tail is now steered rather than switched. While LO_EN
+  is low it runs through a second pair (M5, M6, gates on EN_B) into both loads, so the output common
+  mode is the same before and after the enable.
+- **Steering moved the step to BIAS_EN, and VLOCM took 250 ns to recover.** VLOCM came from a 50 uA
+  replica that had to recharge about 4.5 pF of coupling caps. The LO replica branch now runs 200 uA, and
+  the quad-gate common mode settles before LO_EN (1.41 V at LO_EN against 1.50 V final at ss_hot, rising
+  with no dip, from a scratch copy of the wake bench).
+- **Lifting the quad gates put the limiter pair in triode at ss_hot** (0.61 V of LO at the quad gates
+  with the inputs on VLOCM). The limiter inputs now sit on the replica level itself (VLICM), 0.16 V
+  below VLOCM, and the tail runs 2.3 mA for the wider quad.
 
 ## Sequencer
 
@@ -75,12 +82,10 @@ from the schematic, and each names the bench and corner that gave it.
 - **A measure after linearize found no vector**, because linearize makes a new plot. The averages are
   taken in the Tcl post scripts.
 
-## IIP3 at ss_hot: three attempts
+## IIP3 at ss_hot: three attempts with the level search
 
-At ss_hot the two-tone search never finds a level 10 dB below the intercept, so the bench prints no
-`iip3_dbm` there and the row stands in signoff/pending. The intercept read at each level stays more
-than 10 dB above the tone, and from about -9 dBm IM3 grows at about 1 dB a dB, so that
-tone - (IIP3 - 10) stays between -1.4 and -4.5 dB over every level tried (-13 to +8 dBm).
+These attempts were made with the old level search, which looked for the level 10 dB below the intercept
+and never found one at ss_hot. The reading rule that replaced it gives a figure at every corner.
 
 | Attempt | Change | ss_hot runs (tone dBm: IIP3 dBm) | Result |
 |---|---|---|---|
@@ -88,8 +93,35 @@ tone - (IIP3 - 10) stays between -1.4 and -4.5 dB over every level tried (-13 to
 | 2 | R_deg 115 ohm | -13: 1.00, -9.00: 3.52, -2.23: 9.30, 8.27: 20.66 | no settled level |
 | 3 | quad W=45 for more headroom at the IF trough | -13: 1.35, -8.65: 3.52, -4.31: 7.22, 5.99: 17.51 | no settled level |
 
-The best figure is 1.35 dBm, read at -13 dBm tones (attempt 3, the circuit as it stands). The cause is
-the shape of the nonlinearity: the stack clips at the envelope peak before the smooth cubic term is
-large enough for the intercept to sit only 10 dB above the tone. A circuit with more IM3 at moderate
-levels would settle, which we will not build. The next step is to give the stack more headroom, so
-that the clipping point moves up with the intercept (see the design review, R2).
+## Headroom at the two-tone test level
+
+With -13 dBm tones the first circuit left the gm devices out of saturation by up to 81 mV and the tails
+by up to 28 mV (ss_hot with resistors low). `make headroom` reads Vds - Vdsat of every stack device
+over two envelope periods at the four corners and the three crossings, on the schematic. Two instants
+bind. At the LO crossing both switches of a side carry half the current with their gates at VLOCM, so DP
+dips to VLOCM - Vgs(I/2). At the IF trough the conducting switch is in triode and DP follows the IF
+node down. Lifting the quad gates helps the first and hurts the second, and a deep triode costs gain
+and IIP3 because the IF swing then steers the switch current.
+
+Each attempt below is a `make headroom` run at all seven corners and crossings, with the conversion
+bench at ss_hot (schematic). Margins are the least over the seven.
+
+| Attempt | Change | Tail margin | gm margin | Gain at ss_hot |
+|---|---|---|---|---|
+| 0 | first circuit, with the limiter steered | -28.3 mV | -80.8 mV | 7.57 dB |
+| 1 | quad gates lifted 0.1 V (replica resistor) | -20.6 mV | -38.5 mV | 6.94 dB |
+| 2 | lift taken back, tails and tail unit L=0.15 | 35.2 mV | -81.1 mV | 7.76 dB |
+| 3 | tail source level 30 mV lower, quad gates 50 mV higher | 18.1 mV | -43.7 mV | 7.71 dB |
+| 4 | gm devices W=180 | 21.5 mV | -35.4 mV | 8.05 dB |
+| 5 | quad gates 50 mV higher | 23.5 mV | -17.1 mV | 7.58 dB |
+| 6 | quad W=60 | 24.7 mV | 4.5 mV | 7.49 dB |
+| 7 | limiter inputs on VLICM, quad gates 0.2 V above it | 25.7 mV | 18.1 mV | 7.32 dB |
+| 8 | quad gates 0.16 V above VLICM | 24.2 mV | 4.4 mV | 7.74 dB |
+
+Attempt 7 read IIP3 at -0.31 dBm at ss_hot (twotone bench), below the 0 dBm we aim for, so attempt 8
+gives back some of the lift. With attempt 8 the twotone bench reads 1.73, 1.07, 0.38 and 1.90 dBm at tt,
+ss_cold, ss_hot and ff_hot, against 2.47 and 1.01 dBm at tt and ss_hot before. The stack now stays in
+saturation, but the intercept at tt fell because the quad works deeper in triode at the IF trough.
+The conducting switch sits 154 to 220 mV below Vdsat there, which the plan allows while its gm device
+stays saturated. The lowest gain on the schematic is now at the fast, hot, low-supply crossing
+(7.04 dB), where the LO is largest and lifts DP furthest.
