@@ -33,6 +33,7 @@ test: unit signoff
 unit: all
 	tclsh tests/measure.test
 	tclsh tests/loopgain.test
+	tclsh tests/running_mean.test
 	$(MAKE) -s sequencer-test
 
 signoff: all

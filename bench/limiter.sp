@@ -1,13 +1,13 @@
-lo_limiter testbench, 2.2 GHz LO at -5 dBm into the switching quad gates
+lo_limiter testbench, 2.2 GHz LO at -5 dBm into the quad gates of the Gilbert core
 
 .param lo_freq = 2.2e9
 .param lo_emf = 0.356
-.param quad_width = 45
-.param quad_fingers = 9
 .param power_down = 0
 
-* supply of the limiter alone
+* the limiter on a supply of its own, so that its current is read alone
 vsupply vdd 0 {vdd}
+vcore vdd_core 0 {vdd}
+iref vdd_core iref 50u
 
 * ideal balun, 50 ohm differential source
 vlo_p lo_emf_p 0 sin(0 {lo_emf/2} {lo_freq})
@@ -15,16 +15,10 @@ vlo_n lo_emf_n 0 sin(0 {-lo_emf/2} {lo_freq})
 rsource_p lo_emf_p lop 25
 rsource_n lo_emf_n lon 25
 
-* VBL from one bias unit, pulled to VSS in power-down
-ireference vdd_bench vbl {50u*(1-power_down)}
-vbench vdd_bench 0 {vdd}
-xunit vbl vbl 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-xpulldown vbl pd_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-vpd pd_gate 0 {vdd*power_down}
-
-* VLOCM from the replica, about 2 kohm
-vlocm_source vlocm_replica 0 {1.35*(1-power_down)}
-rlocm vlocm_replica vlocm 2k
+* bias block, enabled throughout, or parked with the core in power-down
+vbias_on bias_on 0 {vdd*(1-power_down)}
+vbias_off bias_off 0 {vdd*power_down}
+xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vref vdd_core 0 bias_mirror
 
 * EN rises at 5 ns with the edge of a small inverter
 ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd*(1-power_down)})
@@ -32,25 +26,25 @@ ren en_drive en 2k
 
 xlimiter lop lon lop_i lon_i vbl vlocm en vdd 0 lo_limiter
 
-* quad gates, drains held at 0.9 V, gm tails of 2 mA on the sources
-.param quad_ad = {int((quad_fingers+1)/2)*quad_width/quad_fingers*0.29}
-.param quad_as = {int((quad_fingers+2)/2)*quad_width/quad_fingers*0.29}
-.param quad_pd = {2*int((quad_fingers+1)/2)*(quad_width/quad_fingers+0.29)}
-.param quad_ps = {2*int((quad_fingers+2)/2)*(quad_width/quad_fingers+0.29)}
-xquad1 ifp lop_i dp 0 sky130_fd_pr__nfet_01v8 L=0.15 W={quad_width} nf={quad_fingers}
-+ ad={quad_ad} as={quad_as} pd={quad_pd} ps={quad_ps} nrd={0.29/quad_width} nrs={0.29/quad_width}
-xquad2 ifn lon_i dp 0 sky130_fd_pr__nfet_01v8 L=0.15 W={quad_width} nf={quad_fingers}
-+ ad={quad_ad} as={quad_as} pd={quad_pd} ps={quad_ps} nrd={0.29/quad_width} nrs={0.29/quad_width}
-xquad3 ifn lop_i dn 0 sky130_fd_pr__nfet_01v8 L=0.15 W={quad_width} nf={quad_fingers}
-+ ad={quad_ad} as={quad_as} pd={quad_pd} ps={quad_ps} nrd={0.29/quad_width} nrs={0.29/quad_width}
-xquad4 ifp lon_i dn 0 sky130_fd_pr__nfet_01v8 L=0.15 W={quad_width} nf={quad_fingers}
-+ ad={quad_ad} as={quad_as} pd={quad_pd} ps={quad_ps} nrd={0.29/quad_width} nrs={0.29/quad_width}
-vif_p ifp 0 0.9
-vif_n ifn 0 0.9
-itail_p dp 0 {2m*(1-power_down)}
-itail_n dn 0 {2m*(1-power_down)}
+* next stage: the core, RF source idle, IF clamp open, IF load
+xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off
++ vdd_core 0 mixer_core
+vclamp clamp 0 {vdd*power_down}
+vclamp_b clamp_b 0 {vdd*(1-power_down)}
+xrbias_p vrfcm rfp 0 sky130_fd_pr__res_high_po_0p35 L=9
+xrbias_n vrfcm rfn 0 sky130_fd_pr__res_high_po_0p35 L=9
+rrf rf_a 0 50
+lrf_a rf_a 0 200n
+lrf_b rfp rfn 200n
+krf lrf_a lrf_b 0.99999
+rload ifp ifn 2k
+cload ifp ifn 0.25p
+
+* wire loads as in mixer_analog
 cwire_p lop_i 0 20f
 cwire_n lon_i 0 20f
+cwire_rfp rfp 0 40f
+cwire_rfn rfn 0 40f
 
 .control
 set num_threads=1
@@ -117,7 +111,7 @@ else
   end
 end
 
-* power-down: EN low, VBL and VLOCM at VSS, LO running
+* power-down: EN low, bias block and core parked, LO running
 * A failed measure leaves its sentinel of 1 A, far from any real current.
 alterparam power_down = 1
 reset

@@ -2,7 +2,7 @@ wake-up of the whole circuit with its sequencer
 * PD falls 2 ns after a clock edge, the slowest phase. The sequencer runs as RTL in Icarus through
 * d_cosim, and kit buffers drive the macro's enables. RF 2.45 GHz at -30 dBm and LO 2.2 GHz at
 * -5 dBm run throughout. scripts/wake_post.tcl compares the gain over the 40 ns ending 500 ns after
-* the release with the gain over 760 to 800 ns.
+* the release with the gain over 760 to 800 ns, and reads the quad gates' common mode from LO_EN on.
 
 .include $ROOT/spice/mixer_analog.spice
 
@@ -56,13 +56,14 @@ rload ifp ifn 2k
 cload ifp ifn 0.25p
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en) v(ready)
+.save v(lo_en) v(xdut.lop_i) v(xdut.lon_i)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 5p 860n 40n 5p
-linearize v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en)
-wrdata wake.txt v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en)
+linearize v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en) v(lo_en) v(xdut.lop_i) v(xdut.lon_i)
+wrdata wake.txt v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en) v(lo_en) v(xdut.lop_i) v(xdut.lon_i)
 .endc
 .end

@@ -69,6 +69,14 @@ from the schematic, and each names the bench and corner that gave it.
   after its own run.
 - **A measure after linearize found no vector**, because linearize makes a new plot. The averages are
   taken in the Tcl post scripts.
+- **cmfb_loop stopped at "unknown subckt cmfb_amp" once mixer_core became one cell.** The deck placed
+  the core's four leaves itself and broke the loop inside them, but signoff gives a deck only the listed
+  cells that it instantiates, and the extracted core will define no leaves at all. The loop is now broken
+  between the core's VCMFB and VSTEER ports around one mixer_core, and the margins are unchanged
+  (71.33 degrees at tt, 65.55 at ff_hot, cmfb_loop bench, schematic).
+- **powerdown printed its figure but the row read "not measured".** The current is about 1 nA
+  (0.00114 uA at tt), which signoff takes for a figure printed without its prefix. The bench now lists
+  supply_current_ua in as_printed.
 
 ## IIP3 at ss_hot: three attempts
 
