@@ -34,6 +34,7 @@ unit: all
 	tclsh tests/measure.test
 	tclsh tests/loopgain.test
 	tclsh tests/merge_fingers.test
+	tclsh tests/running_mean.test
 	$(MAKE) -s sequencer-test
 
 signoff: all
