@@ -17,8 +17,8 @@ C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=DN}
 C {lab_pin.sym} 420 0 0 1 {name=l6 lab=RFN}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=SN}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VSS}
-T {R_deg: about 115 ohm with contacts, so R_deg + 2/gm_eff is near 240 ohm; carries no DC} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 150 1 0 {name=R1 W=5 L=0.5 model=res_high_po spiceprefix=X mult=1}
+T {R_deg: L=0.52 because the drawn body (L less 0.16 um) must be at least 0.35 um; about 115 ohm with contacts, so R_deg + 2/gm_eff is near 240 ohm; carries no DC} 60 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 150 1 0 {name=R1 W=5 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 170 150 0 0 {name=l9 lab=SP}
 C {lab_pin.sym} 230 150 0 1 {name=l10 lab=SN}
 C {lab_pin.sym} 200 130 0 0 {name=l11 lab=VSS}

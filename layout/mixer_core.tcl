@@ -1,0 +1,761 @@
+# Gilbert core layout: gm stage, switching quad, split loads and CMFB amplifier as one cell
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
+
+# Device sizes, as in the xschem leaves (W and L in um, W is the total over nf fingers)
+set quad_w 45;     set quad_l 0.15;    set quad_nf 10
+set gm_w 120;      set gm_l 0.15;      set gm_nf 12
+set tail_w 400;    set tail_l 0.5;     set tail_nf 40
+set bias_w 180;    set bias_l 0.5;     set bias_nf 60
+set steer_w 84;    set steer_l 0.5;    set steer_nf 28
+set clampn_w 10;   set clampn_l 0.15;  set clampn_nf 2
+set clampp_w 10;   set clampp_l 0.35;  set clampp_nf 2
+set input_w 5;     set input_l 1;      set input_nf 1
+set mirror_w 3;    set mirror_l 0.5;   set mirror_nf 1
+set stack_w 5;     set stack_l 0.5;    set stack_nf 1
+set switch_w 1;    set switch_l 0.15;  set switch_nf 1
+set rdeg_w 5;      set rdeg_l 0.52
+set rsense_w 0.69; set rsense_l 86;    set rsense_segments 4
+set rzero_w 0.69;  set rzero_l 42;     set rzero_segments 2
+set cbyp_w 2;      set cbyp_l 2
+set ccomp_w 6;     set ccomp_l 6
+set cref_w 9.7;    set cref_l 9.7
+
+# Units per device in the matched rows
+set quad_units 2
+set gm_units 4
+set tail_units 2
+set bias_units 6
+set steer_units 2
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir/devices
+addpath $out_dir/devices
+
+# Geometry helpers, all in um on a 10 nm grid, so that via cuts keep their size
+proc snap_um {value} { return [expr {round($value * 100.0) / 100.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap_um [expr {min($x1, $x2)}]]
+    set xb [snap_um [expr {max($x1, $x2)}]]
+    set ya [snap_um [expr {min($y1, $y2)}]]
+    set yb [snap_um [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Via1 and via2 with their metal pads, centred on (x, y)
+proc via1 {x y {w 0.26} {h 0.26}} {
+    set x [snap_um $x]
+    set y [snap_um $y]
+    rect m1 [expr {$x - $w/2 - 0.03}] [expr {$y - $h/2 - 0.03}] [expr {$x + $w/2 + 0.03}] [expr {$y + $h/2 + 0.03}]
+    rect m2 [expr {$x - $w/2 - 0.03}] [expr {$y - $h/2 - 0.03}] [expr {$x + $w/2 + 0.03}] [expr {$y + $h/2 + 0.03}]
+    rect via1 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+}
+
+proc via2 {x y {w 0.4} {h 0.4}} {
+    set x [snap_um $x]
+    set y [snap_um $y]
+    rect m2 [expr {$x - $w/2 - 0.05}] [expr {$y - $h/2 - 0.05}] [expr {$x + $w/2 + 0.05}] [expr {$y + $h/2 + 0.05}]
+    rect m3 [expr {$x - $w/2 - 0.05}] [expr {$y - $h/2 - 0.05}] [expr {$x + $w/2 + 0.05}] [expr {$y + $h/2 + 0.05}]
+    rect via2 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+}
+
+proc via3 {x y {w 0.4} {h 0.4}} {
+    set x [snap_um $x]
+    set y [snap_um $y]
+    rect m3 [expr {$x - $w/2 - 0.06}] [expr {$y - $h/2 - 0.06}] [expr {$x + $w/2 + 0.06}] [expr {$y + $h/2 + 0.06}]
+    rect m4 [expr {$x - $w/2 - 0.06}] [expr {$y - $h/2 - 0.06}] [expr {$x + $w/2 + 0.06}] [expr {$y + $h/2 + 0.06}]
+    rect via3 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+}
+
+proc text_label {name layer x1 y1 x2 y2 {port_index 0}} {
+    box values [snap_um $x1]um [snap_um $y1]um [snap_um $x2]um [snap_um $y2]um
+    label $name c $layer
+    if {$port_index > 0} {
+        port make $port_index
+        port use signal
+        port class bidirectional
+    }
+}
+
+# Rectangles of one layer group from a saved cell, in um
+proc mag_rects {path layers} {
+    set rects {}
+    set keep 0
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            set keep [expr {[lsearch $layers $layer] >= 0}]
+        } elseif {$keep && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+# Touching rectangles joined into bounding boxes
+proc merge_rects {rects} {
+    set groups {}
+    foreach r $rects { lappend groups $r }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set out {}
+        foreach g $groups {
+            set merged 0
+            for {set i 0} {$i < [llength $out]} {incr i} {
+                set o [lindex $out $i]
+                if {[lindex $g 0] <= [lindex $o 2] + 1e-6 && [lindex $o 0] <= [lindex $g 2] + 1e-6 &&
+                    [lindex $g 1] <= [lindex $o 3] + 1e-6 && [lindex $o 1] <= [lindex $g 3] + 1e-6} {
+                    lset out $i [list [expr {min([lindex $g 0], [lindex $o 0])}] [expr {min([lindex $g 1], [lindex $o 1])}] \
+                        [expr {max([lindex $g 2], [lindex $o 2])}] [expr {max([lindex $g 3], [lindex $o 3])}]]
+                    set merged 1
+                    set changed 1
+                    break
+                }
+            }
+            if {!$merged} { lappend out $g }
+        }
+        set groups $out
+    }
+    return $groups
+}
+
+# Kit generator call into a cell of its own; the cell is placed and flattened later
+set device_cells [dict create]
+
+proc device_cell {kind params} {
+    global device_cells out_dir
+    set name "${kind}_[string map {. p " " _} [join [dict values $params] _]]"
+    set name [string range [string map {sky130_fd_pr__ ""} $name] 0 60]
+    if {[dict exists $device_cells $name]} { return [dict get $device_cells $name] }
+    load $name -silent
+    box values 0 0 0 0
+    set defaults [sky130::${kind}_defaults]
+    sky130::${kind}_draw [dict merge $defaults $params]
+    select top cell
+    set bbox {}
+    foreach v [box values] { lappend bbox [expr {$v * 0.005}] }
+    save $out_dir/devices/$name
+    set m1 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal1 viali}]]
+    set info [dict create name $name bbox $bbox m1 $m1 \
+        m3 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal3}]] \
+        m4 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal4 via3}]]]
+    dict set device_cells $name $info
+    return $info
+}
+
+# Place a device cell with its origin at (x, y)
+proc place {info x y} {
+    global top_cell
+    load $top_cell -silent
+    set bbox [dict get $info bbox]
+    set llx [snap_um [expr {$x + [lindex $bbox 0]}]]
+    set lly [snap_um [expr {$y + [lindex $bbox 1]}]]
+    box values ${llx}um ${lly}um ${llx}um ${lly}um
+    getcell [dict get $info name]
+}
+
+# MOS unit: strips of m1 over source/drain contacts (drain first) and gate contact pads
+proc mos_unit {kind w l nf topc botc} {
+    set info [device_cell $kind [dict create w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $topc botc $botc]]
+    set strips {}
+    set top {}
+    set bottom {}
+    foreach r [dict get $info m1] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 0.6} {
+            lappend strips $r
+        } elseif {$y1 > 0} {
+            lappend top $r
+        } else {
+            lappend bottom $r
+        }
+    }
+    dict set info strips [lsort -real -index 0 $strips]
+    dict set info top $top
+    dict set info bottom $bottom
+    return $info
+}
+
+# Nets that leave a row are joined on m3 trunks; x of each trunk and the y of every tap on it
+set trunk_x [dict create]
+set trunk_w [dict create]
+set trunk_taps [dict create]
+
+proc trunk {net x w} {
+    global trunk_x trunk_w
+    dict set trunk_x $net $x
+    dict set trunk_w $net $w
+}
+
+proc tap_trunk {net y h} {
+    global trunk_x trunk_taps
+    set x [dict get $trunk_x $net]
+    via2 $x $y 0.4 [expr {max(0.4, $h - 0.2)}]
+    dict lappend trunk_taps $net $y
+}
+
+# An m2 track of a net from x1 to x2 at centre y, reaching the net's trunk when it has one
+proc track {net x1 x2 y h} {
+    global trunk_x trunk_w
+    if {[dict exists $trunk_x $net]} {
+        set tx [dict get $trunk_x $net]
+        set tw [dict get $trunk_w $net]
+        set x1 [expr {min($x1, $tx - $tw/2)}]
+        set x2 [expr {max($x2, $tx + $tw/2)}]
+    }
+    rect m2 $x1 [expr {$y - $h/2}] $x2 [expr {$y + $h/2}]
+    if {[dict exists $trunk_x $net]} { tap_trunk $net $y $h }
+}
+
+# Tap strip (ptap in the substrate, ntap in the n-well) under a wide m1 strap
+proc tap_strip {kind x1 y1 x2 y2 metal_w} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    set horizontal [expr {($x2 - $x1) > ($y2 - $y1)}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        rect $cont [expr {$x1 + 0.8}] $y1 [expr {$x2 - 0.8}] $y2
+        rect viali [expr {$x1 + 0.8}] [expr {$y1 + 0.06}] [expr {$x2 - 0.8}] [expr {$y2 - 0.06}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        rect m1 $x1 [expr {$cy - $metal_w/2}] $x2 [expr {$cy + $metal_w/2}]
+    } else {
+        rect $cont $x1 [expr {$y1 + 0.8}] $x2 [expr {$y2 - 0.8}]
+        rect viali [expr {$x1 + 0.06}] [expr {$y1 + 0.8}] [expr {$x2 - 0.06}] [expr {$y2 - 0.8}]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        rect m1 [expr {$cx - $metal_w/2}] $y1 [expr {$cx + $metal_w/2}] $y2
+    }
+}
+
+# Tap ring around a box; on the sides named in wide, the m1 strap grows outwards from the tap
+set ring_metal 3.0
+proc tap_ring {kind box wide} {
+    global ring_metal
+    lassign $box x1 y1 x2 y2
+    set t 0.5
+    set m [expr {$ring_metal - $t}]
+    tap_strip $kind $x1 $y1 $x2 [expr {$y1 + $t}] 0.5
+    tap_strip $kind $x1 [expr {$y2 - $t}] $x2 $y2 0.5
+    tap_strip $kind $x1 $y1 [expr {$x1 + $t}] $y2 0.5
+    tap_strip $kind [expr {$x2 - $t}] $y1 $x2 $y2 0.5
+    if {"s" in $wide} { rect m1 $x1 [expr {$y1 - $m}] $x2 [expr {$y1 + $t}] }
+    if {"n" in $wide} { rect m1 $x1 [expr {$y2 - $t}] $x2 [expr {$y2 + $m}] }
+    if {"w" in $wide} { rect m1 [expr {$x1 - $m}] $y1 [expr {$x1 + $t}] $y2 }
+    if {"e" in $wide} { rect m1 [expr {$x2 - $t}] $y1 [expr {$x2 + $m}] $y2 }
+}
+
+# A row of MOS units centred on x = 0, its diffusion centred on y.
+# Each unit: kind w l nf gate drain source.  Source and drain nets go on m2 tracks over the
+# diffusion ("over"), or on tracks below the row ("below", for narrow devices); gate nets on
+# tracks above (and below, where the fingers alternate their gate contacts).
+# A source net named in ground_source runs straight down to the ring on m1.
+proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8}} {
+    set placed {}
+    set width 0
+    foreach unit $units {
+        lassign $unit kind w l nf gate drain source
+        set topc 1
+        set botc [expr {$mode eq "over" && $l < 0.26 && $nf > 1 ? 1 : 0}]
+        set info [mos_unit $kind $w $l $nf $topc $botc]
+        set bbox [dict get $info bbox]
+        set uw [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        lappend placed [list $info $gate $drain $source $width]
+        set width [expr {$width + $uw + $gap}]
+    }
+    set width [expr {$width - $gap}]
+    set x0 [expr {-$width / 2.0}]
+
+    set strip_bottom 1e9
+    set strip_top -1e9
+    set gate_top -1e9
+    set gate_bottom 1e9
+    set cells {}
+    foreach p $placed {
+        lassign $p info gate drain source offset
+        set bbox [dict get $info bbox]
+        set ox [snap_um [expr {$x0 + $offset - [lindex $bbox 0]}]]
+        place $info $ox $y
+        lappend cells [list $info $gate $drain $source $ox]
+        foreach s [dict get $info strips] {
+            set strip_bottom [expr {min($strip_bottom, [lindex $s 1] + $y)}]
+            set strip_top [expr {max($strip_top, [lindex $s 3] + $y)}]
+        }
+        foreach s [dict get $info top] { set gate_top [expr {max($gate_top, [lindex $s 3] + $y)}] }
+        foreach s [dict get $info bottom] { set gate_bottom [expr {min($gate_bottom, [lindex $s 1] + $y)}] }
+    }
+
+    set pitch_gate 0.9
+    set gate_h 0.5
+    set result [dict create x1 $x0 x2 [expr {$x0 + $width}] top [expr {$gate_top + 0.6 + [llength $top_order] * $pitch_gate}] \
+        bottom [expr {$strip_bottom - 0.6}]]
+
+    # Source and drain tracks
+    set nsd [llength $sd_order]
+    if {$mode eq "over"} {
+        set band_lo [expr {$strip_bottom + 0.15}]
+        set band_hi [expr {$strip_top - 0.15}]
+        set th [expr {($band_hi - $band_lo - ($nsd - 1) * 0.3) / $nsd}]
+        set track_y {}
+        for {set i 0} {$i < $nsd} {incr i} {
+            lappend track_y [expr {$band_hi - $th/2 - $i * ($th + 0.3)}]
+        }
+    } else {
+        set th 0.5
+        set track_y {}
+        for {set i 0} {$i < $nsd} {incr i} {
+            lappend track_y [expr {$strip_bottom - 0.7 - $i * 0.9}]
+        }
+        dict set result bottom [expr {$strip_bottom - 0.7 - $nsd * 0.9}]
+    }
+    set span [dict create]
+    set grounded {}
+    foreach c $cells {
+        lassign $c info gate drain source ox
+        set i 0
+        foreach s [dict get $info strips] {
+            lassign $s sx1 sy1 sx2 sy2
+            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            incr i
+            if {$gate eq "-"} continue
+            set sx [snap_um [expr {($sx1 + $sx2) / 2.0 + $ox}]]
+            set sb [expr {$sy1 + $y}]
+            if {[lsearch $ground_source $net] >= 0} {
+                lappend grounded [list [expr {$sx1 + $ox}] [expr {$sx2 + $ox}] $sb]
+                continue
+            }
+            set k [lsearch $sd_order $net]
+            if {$k < 0} { error "net $net has no track in this row" }
+            set ty [lindex $track_y $k]
+            if {$mode eq "over"} {
+                rect m1 [expr {$sx - 0.145}] [expr {$ty - $th/2}] [expr {$sx + 0.145}] [expr {$ty + $th/2}]
+                rect via1 [expr {$sx - 0.13}] [expr {$ty - $th/2 + 0.03}] [expr {$sx + 0.13}] [expr {$ty + $th/2 - 0.03}]
+            } else {
+                rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
+                via1 $sx $ty 0.26 0.26
+            }
+            dict lappend span $net $sx
+        }
+    }
+    foreach net $sd_order {
+        if {![dict exists $span $net]} continue
+        set xs [dict get $span $net]
+        set k [lsearch $sd_order $net]
+        track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [lindex $track_y $k] $th
+    }
+
+    # Gate straps and tracks
+    set gspan [dict create]
+    foreach c $cells {
+        lassign $c info gate drain source ox
+        if {$gate eq "-"} continue
+        foreach side {top bottom} {
+            set pads [dict get $info $side]
+            if {[llength $pads] == 0} continue
+            set order [expr {$side eq "top" ? $top_order : $bottom_order}]
+            set k [lsearch $order $gate]
+            if {$k < 0} { error "gate $gate has no $side track" }
+            set px1 1e9; set px2 -1e9; set py1 1e9; set py2 -1e9
+            foreach pad $pads {
+                set px1 [expr {min($px1, [lindex $pad 0] + $ox)}]
+                set px2 [expr {max($px2, [lindex $pad 2] + $ox)}]
+                set py1 [expr {min($py1, [lindex $pad 1] + $y)}]
+                set py2 [expr {max($py2, [lindex $pad 3] + $y)}]
+            }
+            set cx [expr {($px1 + $px2) / 2.0}]
+            if {$side eq "top"} {
+                rect m1 $px1 $py1 $px2 [expr {$py2 + 0.2}]
+                set ty [expr {$gate_top + 0.6 + $k * $pitch_gate + $gate_h/2}]
+                rect m1 [expr {$cx - 0.18}] $py1 [expr {$cx + 0.18}] [expr {$ty + 0.2}]
+            } else {
+                rect m1 $px1 [expr {$py1 - 0.2}] $px2 $py2
+                set ty [expr {$gate_bottom - 0.6 - $k * $pitch_gate - $gate_h/2}]
+                rect m1 [expr {$cx - 0.18}] [expr {$ty - 0.2}] [expr {$cx + 0.18}] $py2
+            }
+            via1 $cx $ty 0.26 0.26
+            dict lappend gspan "$side $gate" $cx
+        }
+    }
+    foreach key [dict keys $gspan] {
+        lassign $key side gate
+        set xs [dict get $gspan $key]
+        set order [expr {$side eq "top" ? $top_order : $bottom_order}]
+        set k [lsearch $order $gate]
+        if {$side eq "top"} {
+            set ty [expr {$gate_top + 0.6 + $k * $pitch_gate + $gate_h/2}]
+        } else {
+            set ty [expr {$gate_bottom - 0.6 - $k * $pitch_gate - $gate_h/2}]
+            dict set result bottom [expr {min([dict get $result bottom], $gate_bottom - 0.6 - [llength $bottom_order] * $pitch_gate)}]
+        }
+        track $gate [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty $gate_h
+    }
+
+    foreach g $grounded {
+        lassign $g gx1 gx2 gy
+        rect m1 $gx1 [expr {[dict get $result bottom] - 0.25}] $gx2 $gy
+    }
+
+    # Tap ring; dummies at the row ends are tied to it on m1
+    set ring_x1 [expr {$x0 - 1.3}]
+    set ring_x2 [expr {$x0 + $width + 1.3}]
+    set ring_y1 [expr {[dict get $result bottom] - 0.5}]
+    set ring_y2 [expr {[dict get $result top] + 0.5}]
+    foreach c $cells {
+        lassign $c info gate drain source ox
+        if {$gate ne "-"} continue
+        set strips [dict get $info strips]
+        set sx1 [expr {[lindex $strips 0 0] + $ox}]
+        set sx2 [expr {[lindex $strips end 2] + $ox}]
+        set sy [expr {([lindex $strips 0 1] + [lindex $strips 0 3]) / 2.0 + $y}]
+        set pad [lindex [dict get $info top] 0]
+        set py1 [expr {[lindex $pad 1] + $y}]
+        set py2 [expr {[lindex $pad 3] + $y}]
+        if {$ox < 0} {
+            rect m1 [expr {$ring_x1 + 0.25}] [expr {$sy - 0.5}] $sx2 [expr {$sy + 0.5}]
+            rect m1 [expr {$ring_x1 + 0.25}] $py1 [expr {[lindex $pad 2] + $ox}] [expr {$py2 + 0.2}]
+        } else {
+            rect m1 $sx1 [expr {$sy - 0.5}] [expr {$ring_x2 - 0.25}] [expr {$sy + 0.5}]
+            rect m1 [expr {[lindex $pad 0] + $ox}] $py1 [expr {$ring_x2 - 0.25}] [expr {$py2 + 0.2}]
+        }
+    }
+    dict set result ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]
+    return $result
+}
+
+# Units of a device split for matching, in the order of a pattern (A and B, or A to D)
+proc pattern_units {pattern devices} {
+    set units {}
+    foreach letter [split $pattern ""] {
+        lappend units [dict get $devices $letter]
+    }
+    return $units
+}
+
+# Rows are measured in a scratch cell first, then drawn at their place
+set scratch_count 0
+proc measure_row {args} {
+    global top_cell trunk_taps scratch_count
+    set saved_taps $trunk_taps
+    set saved_top $top_cell
+    set top_cell scratch[incr scratch_count]
+    load $top_cell -silent
+    set result [mos_row 0 {*}$args]
+    set trunk_taps $saved_taps
+    set top_cell $saved_top
+    load $top_cell -silent
+    return $result
+}
+
+# Draw a row so that its ring starts at ring_bottom
+proc draw_row {ring_bottom args} {
+    set probe [measure_row {*}$args]
+    set y [snap_um [expr {$ring_bottom - [lindex [dict get $probe ring] 1]}]]
+    return [mos_row $y {*}$args]
+}
+
+proc ring_of {row} { return [dict get $row ring] }
+
+set ports {RFP RFN LOP_I LON_I IFP IFN VBT VBP VBN VREF VCMFB VSTEER CLAMP CLAMP_B EN EN_B VDD VSS}
+set probes {DP DN SP SN VSNS}
+
+set top_cell mixer_core_placed
+load $top_cell -silent
+set labels {}
+
+# Matched devices, unit by unit
+set n sky130_fd_pr__nfet_01v8
+set nl sky130_fd_pr__nfet_01v8_lvt
+set p sky130_fd_pr__pfet_01v8
+set pl sky130_fd_pr__pfet_01v8_lvt
+
+set quad [dict create \
+    A [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LOP_I IFP DP] \
+    B [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LON_I IFN DP] \
+    C [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LOP_I IFN DN] \
+    D [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LON_I IFP DN] \
+    X [list $n [expr {$quad_w / $quad_nf}] $quad_l 1 - - -]]
+set gm [dict create \
+    A [list $n [expr {double($gm_w) / $gm_units}] $gm_l [expr {$gm_nf / $gm_units}] RFP DP SP] \
+    B [list $n [expr {double($gm_w) / $gm_units}] $gm_l [expr {$gm_nf / $gm_units}] RFN DN SN]]
+set tail [dict create \
+    A [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SP VSS] \
+    B [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SN VSS]]
+set load [dict create \
+    A [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP IFP VDD] \
+    B [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP IFN VDD] \
+    C [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER IFP VDD] \
+    D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER IFN VDD]]
+
+# Trunks (m3, vertical): x and width
+trunk SP -13 1.5
+trunk SN 13 1.5
+trunk DP -17 2.0
+trunk DN 17 2.0
+trunk RFP -21 1.0
+trunk RFN 21 1.0
+trunk LOP_I -24 1.0
+trunk LON_I 24 1.0
+trunk IFP -29 2.0
+trunk IFN 29 2.0
+trunk VBT -8 1.0
+trunk VBP -46 1.0
+trunk VSTEER 46 1.0
+trunk VSNS 1.2 1.0
+trunk VREF -1.2 1.0
+trunk VCMFB 3.6 1.0
+trunk MIR -3.6 0.6
+trunk NB 6.0 0.6
+trunk VBN -6.0 1.0
+trunk EN 8.4 1.0
+trunk EN_B -8.4 1.0
+trunk CLAMP 10.8 1.0
+trunk CLAMP_B -10.8 1.0
+
+# Tails, then the gm pair with R_deg between them on the axis, then the quad
+set row_tail [draw_row 0 [pattern_units ABBA $tail] over {SP SN} {VBT} {} {VSS}]
+set rdeg_gap 6.0
+set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
+    [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
+set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
+    [pattern_units XABCDDCBAX $quad] over {IFP IFN DP DN} {LOP_I LON_I} {LOP_I LON_I} {}]
+tap_ring p [ring_of $row_tail] {s w e}
+tap_ring p [ring_of $row_gm] {w e}
+tap_ring p [ring_of $row_quad] {n w e}
+
+# VSS between the tail ring and the gm ring, across the R_deg gap
+lassign [ring_of $row_gm] gx1 gy1 gx2 gy2
+set tail_top [lindex [ring_of $row_tail] 3]
+rect m1 [expr {$gx1 - 2.5}] [expr {$tail_top - 0.5}] [expr {$gx1 + 0.5}] $gy1
+rect m1 [expr {$gx2 - 0.5}] [expr {$tail_top - 0.5}] [expr {$gx2 + 2.5}] $gy1
+
+# R_deg on the axis: SP at its top, SN at its bottom
+set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
+set rdeg_y [expr {($tail_top + $gy1) / 2.0}]
+place $rdeg 0 $rdeg_y
+set heads [lsort -real -index 1 [dict get $rdeg m1]]
+lassign [lindex $heads end] hx1 hy1 hx2 hy2
+set sy [expr {$rdeg_y + ($hy1 + $hy2) / 2.0}]
+track SP -2 2 $sy 0.6
+foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
+lassign [lindex $heads 0] hx1 hy1 hx2 hy2
+set sy [expr {$rdeg_y + ($hy1 + $hy2) / 2.0}]
+track SN -2 2 $sy 0.6
+foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
+
+# PMOS loads in two rows, each side's units alternating and mirrored between the rows
+set nmos_top [lindex [ring_of $row_quad] 3]
+set well_gap 6.0
+set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
+    [pattern_units CABABABD $load] over {IFP IFN} {VBP VSTEER} {} {VDD}]
+set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
+    [pattern_units DBABABAC $load] over {IFN IFP} {VBP VSTEER} {} {VDD}]
+
+# CMFB amplifier PMOS side and the PMOS clamp
+set pmos_misc [list \
+    [list $p 1 0.15 1 EN_B NB VBN] \
+    [list $p 1 0.15 1 EN VCMFB VDD] \
+    [list $p $mirror_w $mirror_l $mirror_nf MIR MIR VDD] \
+    [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD] \
+    [list $pl [expr {double($clampp_w) / 2}] $clampp_l 1 CLAMP_B IFN IFP] \
+    [list $pl [expr {double($clampp_w) / 2}] $clampp_l 1 CLAMP_B IFP IFN]]
+set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
+    $pmos_misc below {VCMFB MIR NB VBN IFP IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
+tap_ring n [ring_of $row_load1] {s w e}
+tap_ring n [ring_of $row_load2] {w e}
+tap_ring n [ring_of $row_pmisc] {n w e}
+set well_x1 [expr {min([lindex [ring_of $row_load1] 0], [lindex [ring_of $row_pmisc] 0]) - 0.4}]
+set well_x2 [expr {max([lindex [ring_of $row_load1] 2], [lindex [ring_of $row_pmisc] 2]) + 0.4}]
+rect nwell $well_x1 [expr {[lindex [ring_of $row_load1] 1] - 0.4}] $well_x2 [expr {[lindex [ring_of $row_pmisc] 3] + 0.4}]
+
+# CMFB amplifier NMOS side and the NMOS clamp
+set nmos_misc [list \
+    [list $n $switch_w $switch_l $switch_nf EN VBN NB] \
+    [list $n $switch_w $switch_l $switch_nf EN_B NB VSS] \
+    [list $n $stack_w $stack_l $stack_nf NB T3 VSS] \
+    [list $n $stack_w $stack_l $stack_nf NB T2 T3] \
+    [list $n $stack_w $stack_l $stack_nf NB T1 T2] \
+    [list $n $stack_w $stack_l $stack_nf NB TAIL T1] \
+    [list $nl $input_w $input_l $input_nf VSNS MIR TAIL] \
+    [list $nl $input_w $input_l $input_nf VREF VCMFB TAIL] \
+    [list $nl [expr {double($clampn_w) / 2}] $clampn_l 1 CLAMP IFP IFN] \
+    [list $nl [expr {double($clampn_w) / 2}] $clampn_l 1 CLAMP IFN IFP]]
+set row_nmisc [draw_row [expr {[lindex [ring_of $row_pmisc] 3] + $well_gap}] \
+    $nmos_misc below {IFP IFN MIR VCMFB TAIL T1 T2 T3 VBN NB} {CLAMP VSNS VREF NB EN EN_B} {} {VSS} 1.5]
+tap_ring p [ring_of $row_nmisc] {s n w e}
+
+# Passives above the amplifier: a track channel, the sense and zero resistors, then the MIM caps
+set nmisc_top [lindex [ring_of $row_nmisc] 3]
+set channel_y [expr {$nmisc_top + 3.5}]
+set channel_nets {VSTEER VREF ZP ZN VSNS IFP IFN}
+proc channel_y {net} {
+    global channel_y channel_nets
+    return [expr {$channel_y + [lsearch $channel_nets $net] * 0.9 + 0.25}]
+}
+set channel_span [dict create]
+proc channel_pin {net x} {
+    global channel_span
+    dict lappend channel_span $net $x
+}
+
+# Resistors: segments joined alternately at their top and bottom heads, both ends at the bottom
+set resistor_y [expr {$channel_y + [llength $channel_nets] * 0.9 + 4.0}]
+proc resistor_chain {w l segments x ends} {
+    global resistor_y
+    set info [device_cell sky130_fd_pr__res_high_po_0p69 [dict create w $w l [expr {double($l) / $segments}] nx $segments guard 0]]
+    set bbox [dict get $info bbox]
+    set y [expr {$resistor_y - [lindex $bbox 1]}]
+    place $info $x $y
+    set top {}
+    set bottom {}
+    foreach r [dict get $info m1] {
+        set r [list [expr {[lindex $r 0] + $x}] [expr {[lindex $r 1] + $y}] [expr {[lindex $r 2] + $x}] [expr {[lindex $r 3] + $y}]]
+        if {[lindex $r 1] > $y} { lappend top $r } else { lappend bottom $r }
+    }
+    set top [lsort -real -index 0 $top]
+    set bottom [lsort -real -index 0 $bottom]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set heads [expr {$i % 2 == 0 ? $top : $bottom}]
+        lassign [lindex $heads $i] ax1 ay1 ax2 ay2
+        lassign [lindex $heads [expr {$i + 1}]] bx1 by1 bx2 by2
+        rect m1 $ax1 $ay1 $bx2 $ay2
+    }
+    foreach index [list 0 [expr {$segments - 1}]] net $ends {
+        lassign [lindex $bottom $index] hx1 hy1 hx2 hy2
+        set ty [channel_y $net]
+        set cx [expr {($hx1 + $hx2) / 2.0}]
+        rect m1 $hx1 [expr {$ty - 0.2}] $hx2 $hy2
+        via1 $cx $ty
+        channel_pin $net $cx
+    }
+    return [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+}
+set sense_x 3.2
+set sense_width [resistor_chain $rsense_w $rsense_l $rsense_segments [expr {-$sense_x}] {IFP VSNS}]
+resistor_chain $rsense_w $rsense_l $rsense_segments $sense_x {VSNS IFN}
+set zero_x [expr {$sense_x + $sense_width / 2.0 + 2.5}]
+resistor_chain $rzero_w $rzero_l $rzero_segments [expr {-$zero_x}] {ZP IFP}
+resistor_chain $rzero_w $rzero_l $rzero_segments $zero_x {IFN ZN}
+
+# MIM caps: the bottom plate (m3) and the top plate (m4, down to m3 through via3) each reach
+# the channel on an m3 stub
+set cap_y [expr {$resistor_y + $rsense_l / $rsense_segments + 6.0}]
+proc mim {w l x top_net bottom_net side} {
+    global cap_y
+    set info [device_cell sky130_fd_pr__cap_mim_m3_1 [dict create w $w l $l]]
+    set bbox [dict get $info bbox]
+    set y [expr {$cap_y - [lindex $bbox 1]}]
+    place $info $x $y
+    set plate [lindex [lsort -real -index 2 [dict get $info m3]] end]
+    set plate_bottom [expr {[lindex $plate 1] + $y}]
+    set top [largest [dict get $info m4]]
+    set top_bottom [expr {[lindex $top 1] + $y}]
+    set top_x [snap_um [expr {([lindex $top 0] + [lindex $top 2]) / 2.0 + $x}]]
+    set bottom_x [expr {$top_x + $side * 1.3}]
+
+    set by [channel_y $bottom_net]
+    rect m3 [expr {$bottom_x - 0.4}] [expr {$by - 0.3}] [expr {$bottom_x + 0.4}] [expr {$plate_bottom + 0.5}]
+    via2 $bottom_x $by
+    channel_pin $bottom_net $bottom_x
+
+    set ty [channel_y $top_net]
+    set jog_y [expr {$plate_bottom - 1.5}]
+    rect m4 [expr {$top_x - 0.4}] [expr {$jog_y - 0.3}] [expr {$top_x + 0.4}] [expr {$top_bottom + 0.5}]
+    via3 $top_x $jog_y
+    rect m3 [expr {$top_x - 0.4}] [expr {$ty - 0.3}] [expr {$top_x + 0.4}] $jog_y
+    via2 $top_x $ty
+    channel_pin $top_net $top_x
+    return $top_x
+}
+proc largest {rects} {
+    set best {}
+    set area -1
+    foreach r $rects {
+        set a [expr {([lindex $r 2] - [lindex $r 0]) * ([lindex $r 3] - [lindex $r 1])}]
+        if {$a > $area} { set area $a; set best $r }
+    }
+    return $best
+}
+mim $ccomp_w $ccomp_l -20 ZP VSTEER -1
+mim $cbyp_w $cbyp_l -11 IFP VSNS 1
+mim $cbyp_w $cbyp_l 11 IFN VSNS -1
+mim $ccomp_w $ccomp_l 20 ZN VSTEER 1
+
+# CREF: VREF on top, its bottom plate to the amplifier ring (VSS)
+set info [device_cell sky130_fd_pr__cap_mim_m3_1 [dict create w $cref_w l $cref_l]]
+set bbox [dict get $info bbox]
+set y [expr {$cap_y - [lindex $bbox 1]}]
+place $info 0 $y
+set plate_bottom [expr {[lindex [lindex [lsort -real -index 2 [dict get $info m3]] end] 1] + $y}]
+set top_bottom [expr {[lindex [largest [dict get $info m4]] 1] + $y}]
+rect m3 3.6 [expr {$nmisc_top + 0.5}] 4.4 [expr {$plate_bottom + 0.5}]
+via2 4.0 [expr {$nmisc_top + 1.3}]
+via1 4.0 [expr {$nmisc_top + 0.6}]
+rect m2 3.7 [expr {$nmisc_top + 0.4}] 4.3 [expr {$nmisc_top + 1.6}]
+set ty [channel_y VREF]
+set jog_y [expr {$plate_bottom - 1.5}]
+rect m4 -4.4 [expr {$jog_y - 0.3}] -3.6 [expr {$top_bottom + 0.5}]
+via3 -4.0 $jog_y
+rect m3 -4.4 [expr {$ty - 0.3}] -3.6 $jog_y
+via2 -4.0 $ty
+channel_pin VREF -4.0
+
+foreach net [dict keys $channel_span] {
+    set xs [dict get $channel_span $net]
+    track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [channel_y $net] 0.5
+}
+
+# VSS of the amplifier ring: a wide m3 strap up the west side from the tail ring
+proc m1_to_m3 {x y w} {
+    rect m2 [expr {$x - $w/2 - 0.1}] [expr {$y - $w/2 - 0.1}] [expr {$x + $w/2 + 0.1}] [expr {$y + $w + 1.1}]
+    rect via1 [expr {$x - $w/2}] [expr {$y - $w/2}] [expr {$x + $w/2}] [expr {$y + $w/2}]
+    rect via2 [expr {$x - $w/2}] [expr {$y + $w/2 + 0.5}] [expr {$x + $w/2}] [expr {$y + $w + 1.0}]
+    rect m3 [expr {$x - $w/2 - 0.1}] [expr {$y + $w/2 + 0.4}] [expr {$x + $w/2 + 0.1}] [expr {$y + $w + 1.1}]
+}
+set vss_x [expr {[lindex [ring_of $row_tail] 0] - 1.0}]
+set vss_top [expr {[lindex [ring_of $row_nmisc] 1] + 1.5}]
+set amp_west [expr {[lindex [ring_of $row_nmisc] 0] - 1.0}]
+m1_to_m3 $vss_x 4.0 1.2
+rect m3 [expr {$vss_x - 1.5}] 5.0 [expr {$vss_x + 1.5}] [expr {$vss_top + 1.0}]
+rect via2 [expr {$vss_x - 1.0}] [expr {$vss_top - 0.5}] [expr {$vss_x + 1.0}] [expr {$vss_top + 0.5}]
+rect m2 [expr {$vss_x - 1.1}] [expr {$vss_top - 0.6}] [expr {$amp_west + 0.7}] [expr {$vss_top + 0.6}]
+rect via1 [expr {$amp_west - 0.6}] [expr {$vss_top - 0.5}] [expr {$amp_west + 0.6}] [expr {$vss_top + 0.5}]
+
+# Trunks
+load $top_cell -silent
+foreach net [dict keys $trunk_taps] {
+    set ys [dict get $trunk_taps $net]
+    set x [dict get $trunk_x $net]
+    set w [dict get $trunk_w $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    rect m3 [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
+    set index [expr {[lsearch $ports $net] + 1}]
+    if {$index > 0 || $net in $probes} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        lappend labels [list $net m3 [expr {$x - 0.2}] [expr {$ym - 0.2}] [expr {$x + 0.2}] [expr {$ym + 0.2}] $index]
+    }
+}
+
+# Supplies on the wide ring straps
+lassign [ring_of $row_tail] x1 y1 x2 y2
+lappend labels [list VSS m1 [expr {$x1 - 1.5}] 6.0 [expr {$x1 - 1.0}] 6.5 [expr {[lsearch $ports VSS] + 1}]]
+lassign [ring_of $row_load1] x1 y1 x2 y2
+lappend labels [list VDD m1 [expr {$x1 - 1.5}] [expr {$y1 + 3.0}] [expr {$x1 - 1.0}] [expr {$y1 + 3.5}] [expr {[lsearch $ports VDD] + 1}]]
+
+# One flat cell, then its labels
+select top cell
+flatten mixer_core
+load mixer_core -silent
+foreach entry $labels { text_label {*}$entry }
+select top cell
+puts "mixer_core bbox [box values]"
+cd $out_dir
+save mixer_core
+gds write mixer_core.gds
+drc catchup
+drc check
+drc catchup
+puts "magic DRC [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+quit -noprompt

@@ -1,0 +1,16 @@
+# Gilbert core layout: Magic draws it from the kit's generators, KLayout plots it
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/mixer_core.mag doc/mixer_core_layout.png
+
+build/layout/mixer_core.mag: layout/mixer_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep -q '^magic DRC 0$$' build/layout/magic.log || (grep '^DRC\|^magic DRC\|rror' build/layout/magic.log; exit 1)
+	@test -s $@
+
+doc/mixer_core_layout.png: build/layout/mixer_core.mag layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds $@
