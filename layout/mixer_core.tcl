@@ -474,7 +474,7 @@ set quad [dict create \
     B [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LON_I IFN DP] \
     C [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LOP_I IFN DN] \
     D [list $n [expr {double($quad_w) / $quad_units}] $quad_l [expr {$quad_nf / $quad_units}] LON_I IFP DN] \
-    X [list $n [expr {$quad_w / $quad_nf}] $quad_l 1 - - -]]
+    X [list $n [expr {double($quad_w) / $quad_nf}] $quad_l 1 - - -]]
 set gm [dict create \
     A [list $n [expr {double($gm_w) / $gm_units}] $gm_l [expr {$gm_nf / $gm_units}] RFP DP SP] \
     B [list $n [expr {double($gm_w) / $gm_units}] $gm_l [expr {$gm_nf / $gm_units}] RFN DN SN]]
@@ -564,9 +564,10 @@ set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
 tap_ring n [ring_of $row_load1] {s w e}
 tap_ring n [ring_of $row_load2] {w e}
 tap_ring n [ring_of $row_pmisc] {n w e}
-set well_x1 [expr {min([lindex [ring_of $row_load1] 0], [lindex [ring_of $row_pmisc] 0]) - 0.4}]
-set well_x2 [expr {max([lindex [ring_of $row_load1] 2], [lindex [ring_of $row_pmisc] 2]) + 0.4}]
-rect nwell $well_x1 [expr {[lindex [ring_of $row_load1] 1] - 0.4}] $well_x2 [expr {[lindex [ring_of $row_pmisc] 3] + 0.4}]
+lassign [ring_of $row_load1] x1 y1 x2 y2
+rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {[lindex [ring_of $row_load2] 3] + 0.4}]
+lassign [ring_of $row_pmisc] x1 y1 x2 y2
+rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
 
 # CMFB amplifier NMOS side and the NMOS clamp
 set nmos_misc [list \
