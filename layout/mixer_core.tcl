@@ -12,7 +12,8 @@ set clampp_w 10;   set clampp_l 0.35;  set clampp_nf 2
 set input_w 5;     set input_l 1;      set input_nf 1
 set mirror_w 3;    set mirror_l 0.5;   set mirror_nf 1
 set stack_w 5;     set stack_l 0.5;    set stack_nf 1
-set switch_w 1;    set switch_l 0.15;  set switch_nf 1
+set nswitch_w 1;   set nswitch_l 0.15; set nswitch_nf 1
+set pswitch_w 1;   set pswitch_l 0.15; set pswitch_nf 1
 set rdeg_w 5;      set rdeg_l 0.52
 set rsense_w 0.69; set rsense_l 86;    set rsense_segments 4
 set rzero_w 0.69;  set rzero_l 42;     set rzero_segments 2
@@ -552,13 +553,21 @@ set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
     [pattern_units DBABABAC $load] over {IFN IFP} {VBP VSTEER} {} {VDD}]
 
 # CMFB amplifier PMOS side and the PMOS clamp
+# The clamps are drawn a finger at a time, so that every finger has its gate contact on top
+proc clamp_fingers {kind w l nf gate} {
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        if {$i % 2 == 0} { set ends {IFN IFP} } else { set ends {IFP IFN} }
+        lappend fingers [list $kind [expr {double($w) / $nf}] $l 1 $gate {*}$ends]
+    }
+    return $fingers
+}
 set pmos_misc [list \
-    [list $p 1 0.15 1 EN_B NB VBN] \
-    [list $p 1 0.15 1 EN VCMFB VDD] \
+    [list $p $pswitch_w $pswitch_l $pswitch_nf EN_B NB VBN] \
+    [list $p $pswitch_w $pswitch_l $pswitch_nf EN VCMFB VDD] \
     [list $p $mirror_w $mirror_l $mirror_nf MIR MIR VDD] \
     [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD] \
-    [list $pl [expr {double($clampp_w) / 2}] $clampp_l 1 CLAMP_B IFN IFP] \
-    [list $pl [expr {double($clampp_w) / 2}] $clampp_l 1 CLAMP_B IFP IFN]]
+    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B]]
 set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
     $pmos_misc below {VCMFB MIR NB VBN IFP IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
 tap_ring n [ring_of $row_load1] {s w e}
@@ -571,16 +580,15 @@ rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 +
 
 # CMFB amplifier NMOS side and the NMOS clamp
 set nmos_misc [list \
-    [list $n $switch_w $switch_l $switch_nf EN VBN NB] \
-    [list $n $switch_w $switch_l $switch_nf EN_B NB VSS] \
+    [list $n $nswitch_w $nswitch_l $nswitch_nf EN VBN NB] \
+    [list $n $nswitch_w $nswitch_l $nswitch_nf EN_B NB VSS] \
     [list $n $stack_w $stack_l $stack_nf NB T3 VSS] \
     [list $n $stack_w $stack_l $stack_nf NB T2 T3] \
     [list $n $stack_w $stack_l $stack_nf NB T1 T2] \
     [list $n $stack_w $stack_l $stack_nf NB TAIL T1] \
     [list $nl $input_w $input_l $input_nf VSNS MIR TAIL] \
     [list $nl $input_w $input_l $input_nf VREF VCMFB TAIL] \
-    [list $nl [expr {double($clampn_w) / 2}] $clampn_l 1 CLAMP IFP IFN] \
-    [list $nl [expr {double($clampn_w) / 2}] $clampn_l 1 CLAMP IFN IFP]]
+    {*}[clamp_fingers $nl $clampn_w $clampn_l $clampn_nf CLAMP]]
 set row_nmisc [draw_row [expr {[lindex [ring_of $row_pmisc] 3] + $well_gap}] \
     $nmos_misc below {IFP IFN MIR VCMFB TAIL T1 T2 T3 VBN NB} {CLAMP VSNS VREF NB EN EN_B} {} {VSS} 1.5]
 tap_ring p [ring_of $row_nmisc] {s n w e}
