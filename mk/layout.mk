@@ -14,3 +14,6 @@ build/layout/mixer_core.mag: layout/mixer_core.tcl
 
 doc/mixer_core_layout.png: build/layout/mixer_core.mag layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds $@
+
+# The core's sign-off configuration judges the drawn cell
+signoff: build/layout/mixer_core.mag

@@ -54,6 +54,7 @@ On a fresh machine of this kind, from the project's root:
 ```
 make demo      # conversion and two-tone benches at tt: gain, IIP3 and power
 make test      # what CI runs: Tcl and sequencer tests, then signoff run on every configuration
+make layout    # the Gilbert core drawn in Magic, with its plot in doc/mixer_core_layout.png
 ```
 
 `.ci/run` installs the Debian packages it needs (tcl, tcllib, make), builds every netlist and the
@@ -71,6 +72,7 @@ sky130A PDK under `PDK_ROOT`.
 |---|---|
 | xschem/ | leaf schematics: gm_stage, switch_quad, load_cmfb, cmfb_amp, lo_limiter, bias_mirror |
 | spice/ | mixer_core and mixer_analog, the levels above the leaves |
+| layout/ | the Magic script that draws mixer_core from the kit's device generators, and its plotter |
 | rtl/ | wake_sequencer.sv |
 | bench/ | ngspice decks, one per figure family |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |

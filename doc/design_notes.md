@@ -70,6 +70,23 @@ from the schematic, and each names the bench and corner that gave it.
 - **A measure after linearize found no vector**, because linearize makes a new plot. The averages are
   taken in the Tcl post scripts.
 
+## Layout
+
+The core is drawn by layout/mixer_core.tcl (`make layout`), and these figures come from
+`signoff run signoff/mixer_core.toml`, with the core extracted by Magic and the limiter and bias block
+from their schematics.
+
+- **R_deg at L=0.5 failed Magic's DRC.** The generator draws the P+ poly body 0.16 um shorter than L, and
+  a 0.34 um body is under the 0.35 um minimum width (P+ poly.1a). R_deg is now W=5 L=0.52, about 1 %
+  more resistance.
+- **The quad's nf=9 does not split into two equal units**, so a common centroid of four devices was not
+  possible. The quad is now W=45 in 10 fingers of 4.5 um, two units of 5 fingers a device, placed
+  ABCD DCBA between two dummies.
+- **Conversion gain falls by 0.7 to 0.8 dB after extraction** (8.39, 8.51, 6.63 and 7.25 dB at tt,
+  ss_cold, ss_hot and ff_hot, against 9.07, 9.16, 7.39 and 7.76 dB on the schematic). The extracted
+  wiring puts about 145 fF on each IF node and about 68 fF on DP and DN. ss_hot keeps 0.63 dB of
+  margin.
+
 ## IIP3 at ss_hot: three attempts
 
 At ss_hot the two-tone search never finds a level 10 dB below the intercept, so the bench prints no
