@@ -252,7 +252,7 @@ proc tap_ring {kind box wide} {
 # diffusion ("over"), or on tracks below the row ("below", for narrow devices); gate nets on
 # tracks above (and below, where the fingers alternate their gate contacts).
 # A source net named in ground_source runs straight down to the ring on m1.
-proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8}} {
+proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3}} {
     set placed {}
     set width 0
     foreach unit $units {
@@ -297,10 +297,10 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
     if {$mode eq "over"} {
         set band_lo [expr {$strip_bottom + 0.15}]
         set band_hi [expr {$strip_top - 0.15}]
-        set th [expr {($band_hi - $band_lo - ($nsd - 1) * 0.3) / $nsd}]
+        set th [expr {($band_hi - $band_lo - ($nsd - 1) * $track_gap) / $nsd}]
         set track_y {}
         for {set i 0} {$i < $nsd} {incr i} {
-            lappend track_y [expr {$band_hi - $th/2 - $i * ($th + 0.3)}]
+            lappend track_y [expr {$band_hi - $th/2 - $i * ($th + $track_gap)}]
         }
     } else {
         set th 0.5
@@ -519,7 +519,7 @@ set rdeg_gap 6.0
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
     [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
-    [pattern_units XABCDDCBAX $quad] over {IFP IFN DP DN} {LOP_I LON_I} {LOP_I LON_I} {}]
+    [pattern_units XABCDDCBAX $quad] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
 tap_ring p [ring_of $row_tail] {s w e}
 tap_ring p [ring_of $row_gm] {w e}
 tap_ring p [ring_of $row_quad] {n w e}
@@ -547,10 +547,11 @@ foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
 # PMOS loads in two rows, each side's units alternating and mirrored between the rows
 set nmos_top [lindex [ring_of $row_quad] 3]
 set well_gap 6.0
+# IFP and IFN tracks kept 0.9 um apart over the long load rows, for less coupling between them
 set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
-    [pattern_units CABABABD $load] over {IFP IFN} {VBP VSTEER} {} {VDD}]
+    [pattern_units CABABABD $load] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9]
 set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
-    [pattern_units DBABABAC $load] over {IFN IFP} {VBP VSTEER} {} {VDD}]
+    [pattern_units DBABABAC $load] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9]
 
 # CMFB amplifier PMOS side and the PMOS clamp
 # The clamps are drawn a finger at a time, so that every finger has its gate contact on top
@@ -569,7 +570,7 @@ set pmos_misc [list \
     [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD] \
     {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B]]
 set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
-    $pmos_misc below {VCMFB MIR NB VBN IFP IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
+    $pmos_misc below {IFP VCMFB MIR NB VBN IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
 tap_ring n [ring_of $row_load1] {s w e}
 tap_ring n [ring_of $row_load2] {w e}
 tap_ring n [ring_of $row_pmisc] {n w e}
@@ -590,7 +591,7 @@ set nmos_misc [list \
     [list $nl $input_w $input_l $input_nf VREF VCMFB TAIL] \
     {*}[clamp_fingers $nl $clampn_w $clampn_l $clampn_nf CLAMP]]
 set row_nmisc [draw_row [expr {[lindex [ring_of $row_pmisc] 3] + $well_gap}] \
-    $nmos_misc below {IFP IFN MIR VCMFB TAIL T1 T2 T3 VBN NB} {CLAMP VSNS VREF NB EN EN_B} {} {VSS} 1.5]
+    $nmos_misc below {IFP MIR VCMFB TAIL T1 T2 T3 VBN NB IFN} {CLAMP VSNS VREF NB EN EN_B} {} {VSS} 1.5]
 tap_ring p [ring_of $row_nmisc] {s n w e}
 
 # Passives above the amplifier: a track channel, the sense and zero resistors, then the MIM caps

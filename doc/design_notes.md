@@ -82,10 +82,12 @@ from their schematics.
 - **The quad's nf=9 does not split into two equal units**, so a common centroid of four devices was not
   possible. The quad is now W=45 in 10 fingers of 4.5 um, two units of 5 fingers a device, placed
   ABCD DCBA between two dummies.
-- **Conversion gain falls by 0.7 to 0.8 dB after extraction** (8.39, 8.51, 6.63 and 7.25 dB at tt,
-  ss_cold, ss_hot and ff_hot, against 9.07, 9.16, 7.39 and 7.76 dB on the schematic). The extracted
-  wiring puts about 145 fF on each IF node and about 68 fF on DP and DN. ss_hot keeps 0.63 dB of
-  margin.
+- **Conversion gain falls by 0.6 to 0.7 dB after extraction** (8.46, 8.58, 6.70 and 7.31 dB at tt,
+  ss_cold, ss_hot and ff_hot, against 9.07, 9.16, 7.39 and 7.76 dB on the schematic). The loss is the
+  wiring on the IF nodes, about 138 fF each, a third of it to VDD. With
+  every extracted capacitor on IFP and IFN taken out, the conversion bench reads 9.12 dB at tt. Keeping
+  the IFP and IFN tracks 0.9 um apart over the load rows, and apart in the other rows, cut their
+  mutual capacitance from 27.5 to 18.7 fF and gave back 0.07 dB. ss_hot keeps 0.70 dB of margin.
 
 ## IIP3 at ss_hot: three attempts
 
