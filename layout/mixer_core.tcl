@@ -28,7 +28,7 @@ set tail_units 2
 set bias_units 6
 set steer_units 2
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir/devices
 addpath $out_dir/devices
 
@@ -44,7 +44,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via1 and via2 with their metal pads, centred on (x, y)
+# Vias with their metal pads, centred on (x, y)
 proc via1 {x y {w 0.26} {h 0.26}} {
     set x [snap_um $x]
     set y [snap_um $y]
@@ -74,7 +74,7 @@ proc text_label {name layer x1 y1 x2 y2 {port_index 0}} {
     label $name c $layer
     if {$port_index > 0} {
         port make $port_index
-        port use signal
+        port use [expr {$name eq "VDD" ? "power" : $name eq "VSS" ? "ground" : "signal"}]
         port class bidirectional
     }
 }
@@ -515,7 +515,8 @@ trunk CLAMP_B -10.8 1.0
 
 # Tails, then the gm pair with R_deg between them on the axis, then the quad
 set row_tail [draw_row 0 [pattern_units ABBA $tail] over {SP SN} {VBT} {} {VSS}]
-set rdeg_gap 6.0
+set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
+set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg bbox] 1] + 1.5}]
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
     [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
@@ -531,7 +532,6 @@ rect m1 [expr {$gx1 - 2.5}] [expr {$tail_top - 0.5}] [expr {$gx1 + 0.5}] $gy1
 rect m1 [expr {$gx2 - 0.5}] [expr {$tail_top - 0.5}] [expr {$gx2 + 2.5}] $gy1
 
 # R_deg on the axis: SP at its top, SN at its bottom
-set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
 set rdeg_y [expr {($tail_top + $gy1) / 2.0}]
 place $rdeg 0 $rdeg_y
 set heads [lsort -real -index 1 [dict get $rdeg m1]]
