@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Switching quad: DP to IFP and DN to IFN while LOP_I is high} -260 -260 0 0 0.3 0.3 {}
-T {W=60 in 12 fingers, L=0.15: a low Vgs at the LO crossing and a low on-resistance at the IF trough} -260 -200 0 0 0.2 0.2 {}
+T {W=60 in 12 fingers, L=0.15: a low Vgs at the LO crossing and a low on-resistance at the IF trough;
+an even count, so each device splits into two units for the common centroid} -260 -200 0 0 0.2 0.2 {}
 T {Four separate devices, so each draws its own mismatch; common centroid in layout} -260 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IFP}

@@ -90,6 +90,25 @@ from the schematic, and each names the bench and corner that gave it.
   (0.00114 uA at tt), which signoff takes for a figure printed without its prefix. The bench now lists
   supply_current_ua in as_printed.
 
+## Layout
+
+The core is drawn by layout/mixer_core.tcl (`make layout`), and these figures come from
+`signoff run signoff/mixer_core.toml`, with the core extracted by Magic and the limiter and bias block
+from their schematics.
+
+- **R_deg at L=0.5 failed Magic's DRC.** The generator draws the P+ poly body 0.16 um shorter than L, and
+  a 0.34 um body is under the 0.35 um minimum width (P+ poly.1a). R_deg is now W=5 L=0.52, about 1 %
+  more resistance.
+- **The quad's nf=9 does not split into two equal units**, so a common centroid of four devices was not
+  possible. The quad was W=45 in 10 fingers of 4.5 um at first, and is W=60 in 12 fingers now, two units a device, placed
+  ABCD DCBA between two dummies.
+- **Conversion gain falls by 0.6 to 0.7 dB after extraction** (8.46, 8.58, 6.70 and 7.31 dB at tt,
+  ss_cold, ss_hot and ff_hot, against 9.07, 9.16, 7.39 and 7.76 dB on the schematic). The loss is the
+  wiring on the IF nodes, about 138 fF each, a third of it to VDD. With
+  every extracted capacitor on IFP and IFN taken out, the conversion bench reads 9.12 dB at tt. Keeping
+  the IFP and IFN tracks 0.9 um apart over the load rows, and apart in the other rows, cut their
+  mutual capacitance from 27.5 to 18.7 fF and gave back 0.07 dB. ss_hot keeps 0.70 dB of margin.
+
 ## IIP3 at ss_hot: three attempts with the level search
 
 These attempts were made with the old level search, which looked for the level 10 dB below the intercept
