@@ -2,9 +2,9 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
 
 # Device sizes, as in the xschem leaves (W and L in um, W is the total over nf fingers)
-set quad_w 45;     set quad_l 0.15;    set quad_nf 10
-set gm_w 120;      set gm_l 0.15;      set gm_nf 12
-set tail_w 400;    set tail_l 0.5;     set tail_nf 40
+set quad_w 60;     set quad_l 0.15;    set quad_nf 12
+set gm_w 180;      set gm_l 0.15;      set gm_nf 20
+set tail_w 400;    set tail_l 0.15;    set tail_nf 40
 set bias_w 180;    set bias_l 0.5;     set bias_nf 60
 set steer_w 84;    set steer_l 0.5;    set steer_nf 28
 set clampn_w 10;   set clampn_l 0.15;  set clampn_nf 2
@@ -420,6 +420,15 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
             rect m1 [expr {[lindex $pad 0] + $ox}] $py1 [expr {$ring_x2 - 0.25}] [expr {$py2 + 0.2}]
         }
     }
+    # VSS on an m2 track over the row reaches the ring's wide m1 straps at both ends
+    set k [lsearch $sd_order VSS]
+    if {$mode eq "over" && $k >= 0} {
+        set ty [lindex $track_y $k]
+        rect m2 [expr {$ring_x1 - 2.0}] [expr {$ty - $th/2}] [expr {$ring_x2 + 2.0}] [expr {$ty + $th/2}]
+        via1 [expr {$ring_x1 - 1.2}] $ty 0.26 [expr {$th - 0.1}]
+        via1 [expr {$ring_x2 + 1.2}] $ty 0.26 [expr {$th - 0.1}]
+    }
+
     dict set result ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]
     return $result
 }
@@ -514,7 +523,8 @@ trunk CLAMP 10.8 1.0
 trunk CLAMP_B -10.8 1.0
 
 # Tails, then the gm pair with R_deg between them on the axis, then the quad
-set row_tail [draw_row 0 [pattern_units ABBA $tail] over {SP SN} {VBT} {} {VSS}]
+# The tails' short gates take contacts at both ends, so their sources reach VSS on an m2 track
+set row_tail [draw_row 0 [pattern_units ABBA $tail] over {SP SN VSS} {VBT} {VBT} {}]
 set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
 set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg bbox] 1] + 1.5}]
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
@@ -722,7 +732,9 @@ proc m1_to_m3 {x y w} {
     rect via2 [expr {$x - $w/2}] [expr {$y + $w/2 + 0.5}] [expr {$x + $w/2}] [expr {$y + $w + 1.0}]
     rect m3 [expr {$x - $w/2 - 0.1}] [expr {$y + $w/2 + 0.4}] [expr {$x + $w/2 + 0.1}] [expr {$y + $w + 1.1}]
 }
-set vss_x [expr {[lindex [ring_of $row_tail] 0] - 1.0}]
+# The VSS riser stays west of the IFP trunk, with an m1 arm back to the tail ring
+set vss_x [expr {min([lindex [ring_of $row_tail] 0] - 1.0, -35.7)}]
+rect m1 [expr {$vss_x - 0.8}] 3.2 [lindex [ring_of $row_tail] 0] 4.8
 set vss_top [expr {[lindex [ring_of $row_nmisc] 1] + 1.5}]
 set amp_west [expr {[lindex [ring_of $row_nmisc] 0] - 1.0}]
 m1_to_m3 $vss_x 4.0 1.2
