@@ -2,9 +2,17 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout extract
 
 layout: build/layout/mixer_core.mag doc/mixer_core_layout.png
+
+# The netlist the benches simulate: Magic's extraction with each device's fingers merged
+extract: build/merged/mixer_core.spice
+
+build/merged/mixer_core.spice: build/layout/mixer_core.mag build/netlist/mixer_core.spice scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/mixer_core.toml mixer_core
+	tclsh scripts/merge_fingers.tcl build/extracted/mixer_core.spice $@
 
 build/layout/mixer_core.mag: layout/mixer_core.tcl
 	@mkdir -p build/layout
@@ -15,5 +23,5 @@ build/layout/mixer_core.mag: layout/mixer_core.tcl
 doc/mixer_core_layout.png: build/layout/mixer_core.mag layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds $@
 
-# The core's sign-off configuration judges the drawn cell
-signoff: build/layout/mixer_core.mag
+# Both configurations simulate the drawn core
+signoff: build/layout/mixer_core.mag build/merged/mixer_core.spice

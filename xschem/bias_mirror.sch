@@ -87,16 +87,16 @@ T {200 uA, four units, so VLOCM charges the limiter coupling caps well before LO
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M13 L=0.15 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l56 lab=VLICM}
 C {lab_pin.sym} 580 -150 0 0 {name=l57 lab=VLICM}
-T {VLOCM sits 0.16 V above the replica, on R5, to lift the quad sources at the LO crossing;} 560 -240 0 0 0.2 0.2 {}
+T {VLOCM sits 0.27 V above the replica, on R5, to lift the quad sources at the LO crossing;} 560 -240 0 0 0.2 0.2 {}
 T {the limiter inputs take the replica level itself (VLICM), where its pair keeps headroom} 560 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R5 W=1 L=2.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R5 W=1 L=4.25 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 1 {name=l200 lab=VLOCM}
 C {lab_pin.sym} 700 -220 0 1 {name=l201 lab=VLICM}
 C {lab_pin.sym} 680 -250 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 620 -120 0 1 {name=l58 lab=SLO}
 C {lab_pin.sym} 620 -150 0 1 {name=l59 lab=VSS}
-T {Quad source level near 0.29 V} 560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 30 0 0 {name=R2 W=4 L=18 mult=1 model=res_high_po spiceprefix=X}
+T {Quad source level near 0.19 V} 560 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 30 0 0 {name=R2 W=4 L=12 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=l60 lab=SLO}
 C {lab_pin.sym} 620 60 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 600 30 0 0 {name=l62 lab=VSS}

@@ -34,13 +34,13 @@ C {sky130_fd_pr/res_high_po.sym} -820 180 0 0 {name=R2 W=0.69 L=20 model=res_hig
 C {lab_pin.sym} -820 150 0 1 {name=l8 lab=GN}
 C {lab_pin.sym} -820 210 0 1 {name=l9 lab=VINCM}
 C {lab_pin.sym} -840 180 0 0 {name=l10 lab=VSS}
-T {Loads: 0.8 kohm each (0.71 to 0.93 kohm over the corners)} -200 -420 0 0 0.2 0.2 {}
+T {Loads: 0.84 kohm each (0.75 to 0.98 kohm over the corners)} -200 -420 0 0 0.2 0.2 {}
 T {Longer loads lose swing at ss_hot, where the pair reaches triode at the output trough} -200 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 60 -280 0 0 {name=R3 W=1.41 L=2.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 -280 0 0 {name=R3 W=1.41 L=2.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 -310 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 60 -250 0 1 {name=l12 lab=ON}
 C {lab_pin.sym} 40 -280 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 -280 0 0 {name=R4 W=1.41 L=2.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 -280 0 0 {name=R4 W=1.41 L=2.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 -310 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 260 -250 0 1 {name=l15 lab=OP}
 C {lab_pin.sym} 240 -280 0 0 {name=l16 lab=VSS}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 160 80 0 1 {name=l25 lab=CS}
 C {lab_pin.sym} 120 110 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 160 140 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 160 110 0 1 {name=l28 lab=VSS}
-T {Tail: 46 fingers of the VBL unit (W=5 L=0.5, 50 uA each), 2.3 mA at tt, for the wider quad} -200 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=230 nf=46 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Tail: 54 fingers of the VBL unit (W=5 L=0.5, 50 uA each); 2.1 to 2.3 mA flows, the tail near triode under the low input level} -200 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=270 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 120 280 0 0 {name=l30 lab=VBL}
 C {lab_pin.sym} 160 310 0 1 {name=l31 lab=VSS}
