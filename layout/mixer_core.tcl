@@ -18,7 +18,7 @@ set rdeg_w 5;      set rdeg_l 0.52
 set rsense_w 0.69; set rsense_l 86;    set rsense_segments 4
 set rzero_w 0.69;  set rzero_l 42;     set rzero_segments 2
 set cbyp_w 2;      set cbyp_l 2
-set ccomp_w 6;     set ccomp_l 6
+set ccomp_w 7;     set ccomp_l 7
 set cref_w 9.7;    set cref_l 9.7
 
 # Units per device in the matched rows

@@ -9,9 +9,9 @@ layout: build/layout/mixer_core.mag doc/mixer_core_layout.png
 # The netlist the benches simulate: Magic's extraction with each device's fingers merged
 extract: build/merged/mixer_core.spice
 
-build/merged/mixer_core.spice: build/layout/mixer_core.mag build/netlist/mixer_core.spice scripts/merge_fingers.tcl
+build/merged/mixer_core.spice: build/layout/mixer_core.mag build/netlist/mixer_core.spice scripts/merge_fingers.tcl layout/extract.toml
 	@mkdir -p build/merged
-	signoff extract signoff/mixer_core.toml mixer_core
+	signoff extract layout/extract.toml mixer_core
 	tclsh scripts/merge_fingers.tcl build/extracted/mixer_core.spice $@
 
 build/layout/mixer_core.mag: layout/mixer_core.tcl

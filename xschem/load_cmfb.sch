@@ -56,14 +56,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 60 0 0 {name=CBYPN model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 900 30 0 1 {name=l25 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 900 90 0 1 {name=l26 sig_type=std_logic lab=VSNS}
 T {sense bypass, 9 fF} 990 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CCOMPP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CCOMPP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 1 {name=l27 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 200 230 0 1 {name=l28 sig_type=std_logic lab=VCMFB}
-T {Miller compensation of the CM loop, 72 fF a side} 290 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CCOMPN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {Miller compensation of the CM loop, 98 fF a side} 290 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CCOMPN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 1 {name=l29 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 900 230 0 1 {name=l30 sig_type=std_logic lab=VCMFB}
-T {Miller compensation, 72 fF} 990 180 0 0 0.3 0.3 {}
+T {Miller compensation, 98 fF} 990 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 340 0 0 {name=RZEROP W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 310 0 1 {name=l31 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 200 370 0 1 {name=l32 sig_type=std_logic lab=ZP}
