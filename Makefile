@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist test unit signoff demo clean
 
-all: netlist
+all: netlist layout extract
 
 netlist: $(NETLISTS)
 
