@@ -159,8 +159,8 @@ proc place {info x y} {
 }
 
 # MOS unit: strips of m1 over source/drain contacts (drain first) and gate contact pads
-proc mos_unit {kind w l nf topc botc} {
-    set info [device_cell $kind [dict create w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $topc botc $botc]]
+proc mos_unit {kind w l nf topc botc {contacts {}}} {
+    set info [device_cell $kind [dict merge [dict create w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $topc botc $botc] $contacts]]
     set strips {}
     set top {}
     set bottom {}
@@ -252,14 +252,14 @@ proc tap_ring {kind box wide} {
 # diffusion ("over"), or on tracks below the row ("below", for narrow devices); gate nets on
 # tracks above (and below, where the fingers alternate their gate contacts).
 # A source net named in ground_source runs straight down to the ring on m1.
-proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3}} {
+proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3} {band_depth 0} {contacts {}}} {
     set placed {}
     set width 0
     foreach unit $units {
-        lassign $unit kind w l nf gate drain source
+        lassign $unit kind w l nf gate drain source unit_contacts
         set topc 1
         set botc [expr {$mode eq "over" && $l < 0.26 && $nf > 1 ? 1 : 0}]
-        set info [mos_unit $kind $w $l $nf $topc $botc]
+        set info [mos_unit $kind $w $l $nf $topc $botc [dict merge $contacts $unit_contacts]]
         set bbox [dict get $info bbox]
         set uw [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
         lappend placed [list $info $gate $drain $source $width]
@@ -296,6 +296,7 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
     set nsd [llength $sd_order]
     if {$mode eq "over"} {
         set band_lo [expr {$strip_bottom + 0.15}]
+        if {$band_depth > 0} { set band_lo [expr {$strip_top - $band_depth}] }
         set band_hi [expr {$strip_top - 0.15}]
         set th [expr {($band_hi - $band_lo - ($nsd - 1) * $track_gap) / $nsd}]
         set track_y {}
@@ -492,10 +493,10 @@ set tail [dict create \
     A [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SP VSS] \
     B [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SN VSS]]
 set load [dict create \
-    A [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP IFP VDD] \
-    B [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP IFN VDD] \
-    C [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER IFP VDD] \
-    D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER IFN VDD]]
+    A [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP VDD IFP] \
+    B [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP VDD IFN] \
+    C [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER VDD IFP] \
+    D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER VDD IFN]]
 
 # Trunks (m3, vertical): x and width
 trunk SP -13 1.5
@@ -506,8 +507,8 @@ trunk RFP -21 1.0
 trunk RFN 21 1.0
 trunk LOP_I -24 1.0
 trunk LON_I 24 1.0
-trunk IFP -29 2.0
-trunk IFN 29 2.0
+trunk IFP -14.25 1.0
+trunk IFN 14.25 1.0
 trunk VBT -8 1.0
 trunk VBP -46 1.0
 trunk VSTEER 46 1.0
@@ -557,11 +558,21 @@ foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
 # PMOS loads in two rows, each side's units alternating and mirrored between the rows
 set nmos_top [lindex [ring_of $row_quad] 3]
 set well_gap 6.0
-# IFP and IFN tracks kept 0.9 um apart over the long load rows, for less coupling between them
+# The sources (VDD) take m1 only over the bottom quarter of each finger and the drains only where
+# their own IF track passes, so the IF tracks cross no VDD and no other IF metal over the long rows.
+proc load_contacts {units upper} {
+    set out {}
+    foreach unit $units {
+        set drain_contacts [list viadrn +24 viasrc 30]
+        if {[lindex $unit 6] eq $upper} { set drain_contacts [list viadrn +24 viasrc -30] }
+        lappend out [linsert $unit 7 $drain_contacts]
+    }
+    return $out
+}
 set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
-    [pattern_units CABABABD $load] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9]
+    [load_contacts [pattern_units CABABABD $load] IFP] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
-    [pattern_units DBABABAC $load] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9]
+    [load_contacts [pattern_units DBABABAC $load] IFN] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 
 # CMFB amplifier PMOS side and the PMOS clamp
 # The clamps are drawn a finger at a time, so that every finger has its gate contact on top
