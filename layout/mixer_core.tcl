@@ -443,6 +443,21 @@ proc pattern_units {pattern devices} {
     return $units
 }
 
+# Contact coverage by net: a strip keeps its m1 only near its own track, so a track crosses little
+# metal of other nets.  The generator's drains are the outer strips; "+" keeps the bottom part of
+# a strip, "-" the top part and a bare number the middle (as a percentage of the finger).
+proc with_contacts {units coverage} {
+    set out {}
+    foreach unit $units {
+        lassign $unit kind w l nf gate drain source
+        if {$gate ne "-"} {
+            lappend unit [list viadrn [dict get $coverage $drain] viasrc [dict get $coverage $source]]
+        }
+        lappend out $unit
+    }
+    return $out
+}
+
 # Rows are measured in a scratch cell first, then drawn at their place
 set scratch_count 0
 proc measure_row {args} {
@@ -531,7 +546,7 @@ set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg b
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
     [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
-    [pattern_units XABCDDCBAX $quad] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
+    [with_contacts [pattern_units XABCDDCBAX $quad] {IFP -25 IFN +25 DP 50 DN 50}] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
 tap_ring p [ring_of $row_tail] {s w e}
 tap_ring p [ring_of $row_gm] {w e}
 tap_ring p [ring_of $row_quad] {n w e}
@@ -558,21 +573,10 @@ foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
 # PMOS loads in two rows, each side's units alternating and mirrored between the rows
 set nmos_top [lindex [ring_of $row_quad] 3]
 set well_gap 6.0
-# The sources (VDD) take m1 only over the bottom quarter of each finger and the drains only where
-# their own IF track passes, so the IF tracks cross no VDD and no other IF metal over the long rows.
-proc load_contacts {units upper} {
-    set out {}
-    foreach unit $units {
-        set drain_contacts [list viadrn +24 viasrc 30]
-        if {[lindex $unit 6] eq $upper} { set drain_contacts [list viadrn +24 viasrc -30] }
-        lappend out [linsert $unit 7 $drain_contacts]
-    }
-    return $out
-}
 set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
-    [load_contacts [pattern_units CABABABD $load] IFP] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
+    [with_contacts [pattern_units CABABABD $load] {VDD +24 IFP -30 IFN 30}] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
-    [load_contacts [pattern_units DBABABAC $load] IFN] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
+    [with_contacts [pattern_units DBABABAC $load] {VDD +24 IFN -30 IFP 30}] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 
 # CMFB amplifier PMOS side and the PMOS clamp
 # The clamps are drawn a finger at a time, so that every finger has its gate contact on top
