@@ -675,11 +675,12 @@ resistor_chain $rzero_w $rzero_l $rzero_segments $zero_x {IFN ZN}
 # MIM caps: the bottom plate (m3) and the top plate (m4, down to m3 through via3) each reach
 # the channel on an m3 stub
 set cap_y [expr {$resistor_y + $rsense_l / $rsense_segments + 6.0}]
-proc mim {w l x top_net bottom_net side} {
+proc mim {w l x top_net bottom_net side {base ""}} {
     global cap_y
+    if {$base eq ""} { set base $cap_y }
     set info [device_cell sky130_fd_pr__cap_mim_m3_1 [dict create w $w l $l]]
     set bbox [dict get $info bbox]
-    set y [expr {$cap_y - [lindex $bbox 1]}]
+    set y [expr {$base - [lindex $bbox 1]}]
     place $info $x $y
     set plate [lindex [lsort -real -index 2 [dict get $info m3]] end]
     set plate_bottom [expr {[lindex $plate 1] + $y}]
@@ -712,8 +713,9 @@ proc largest {rects} {
     return $best
 }
 mim $ccomp_w $ccomp_l -20 ZP VSTEER -1
-mim $cbyp_w $cbyp_l -11 IFP VSNS 1
-mim $cbyp_w $cbyp_l 11 IFN VSNS -1
+# The small bypass caps sit beside the resistors, so their IF stubs stay short
+mim $cbyp_w $cbyp_l -12 IFP VSNS 1 $resistor_y
+mim $cbyp_w $cbyp_l 12 IFN VSNS -1 $resistor_y
 mim $ccomp_w $ccomp_l 20 ZN VSTEER 1
 
 # CREF: VREF on top, its bottom plate to the amplifier ring (VSS)
