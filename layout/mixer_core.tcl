@@ -252,6 +252,7 @@ proc tap_ring {kind box wide} {
 # diffusion ("over"), or on tracks below the row ("below", for narrow devices); gate nets on
 # tracks above (and below, where the fingers alternate their gate contacts).
 # A source net named in ground_source runs straight down to the ring on m1.
+# With band_depth set, the tracks keep to that depth below the top of the strips.
 proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3} {band_depth 0} {contacts {}}} {
     set placed {}
     set width 0
@@ -507,6 +508,7 @@ set gm [dict create \
 set tail [dict create \
     A [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SP VSS] \
     B [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SN VSS]]
+# VDD takes the outer strips, so no IFP strip faces an IFN strip across a gap between units
 set load [dict create \
     A [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP VDD IFP] \
     B [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP VDD IFN] \
@@ -522,6 +524,7 @@ trunk RFP -21 1.0
 trunk RFN 21 1.0
 trunk LOP_I -24 1.0
 trunk LON_I 24 1.0
+# The IF trunks run just outside the amplifier rows, to keep the IF tracks there short
 trunk IFP -14.25 1.0
 trunk IFN 14.25 1.0
 trunk VBT -8 1.0
@@ -573,6 +576,8 @@ foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
 # PMOS loads in two rows, each side's units alternating and mirrored between the rows
 set nmos_top [lindex [ring_of $row_quad] 3]
 set well_gap 6.0
+# VDD has m1 over the bottom quarter of its strips only, and each IF track (0.4 um) over the
+# upper part keeps clear of VDD and of the other side's drain metal
 set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
     [with_contacts [pattern_units CABABABD $load] {VDD +24 IFP -30 IFN 30}] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
