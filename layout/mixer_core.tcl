@@ -622,7 +622,8 @@ set nmos_misc [list \
     {*}[clamp_fingers $nl $clampn_w $clampn_l $clampn_nf CLAMP]]
 set row_nmisc [draw_row [expr {[lindex [ring_of $row_pmisc] 3] + $well_gap}] \
     $nmos_misc below {IFP MIR VCMFB TAIL T1 T2 T3 VBN NB IFN} {CLAMP VSNS VREF NB EN EN_B} {} {VSS} 1.5]
-tap_ring p [ring_of $row_nmisc] {s n w e}
+# No wide straps on its sides, where the IF trunks pass
+tap_ring p [ring_of $row_nmisc] {s n}
 
 # Passives above the amplifier: a track channel, the sense and zero resistors, then the MIM caps
 set nmisc_top [lindex [ring_of $row_nmisc] 3]
@@ -754,16 +755,17 @@ proc m1_to_m3 {x y w} {
     rect via2 [expr {$x - $w/2}] [expr {$y + $w/2 + 0.5}] [expr {$x + $w/2}] [expr {$y + $w + 1.0}]
     rect m3 [expr {$x - $w/2 - 0.1}] [expr {$y + $w/2 + 0.4}] [expr {$x + $w/2 + 0.1}] [expr {$y + $w + 1.1}]
 }
-# The VSS riser stays west of the IFP trunk, with an m1 arm back to the tail ring
+# The VSS riser stays west of the IFP trunk, with an m1 arm back to the tail ring and an m2 arm
+# to the amplifier ring's west tap
 set vss_x [expr {min([lindex [ring_of $row_tail] 0] - 1.0, -35.7)}]
 rect m1 [expr {$vss_x - 0.8}] 3.2 [lindex [ring_of $row_tail] 0] 4.8
 set vss_top [expr {[lindex [ring_of $row_nmisc] 1] + 1.5}]
-set amp_west [expr {[lindex [ring_of $row_nmisc] 0] - 1.0}]
+set amp_west [expr {[lindex [ring_of $row_nmisc] 0] + 0.25}]
 m1_to_m3 $vss_x 4.0 1.2
 rect m3 [expr {$vss_x - 1.5}] 5.0 [expr {$vss_x + 1.5}] [expr {$vss_top + 1.0}]
 rect via2 [expr {$vss_x - 1.0}] [expr {$vss_top - 0.5}] [expr {$vss_x + 1.0}] [expr {$vss_top + 0.5}]
-rect m2 [expr {$vss_x - 1.1}] [expr {$vss_top - 0.6}] [expr {$amp_west + 0.7}] [expr {$vss_top + 0.6}]
-rect via1 [expr {$amp_west - 0.6}] [expr {$vss_top - 0.5}] [expr {$amp_west + 0.6}] [expr {$vss_top + 0.5}]
+rect m2 [expr {$vss_x - 1.1}] [expr {$vss_top - 0.6}] [expr {$amp_west + 0.25}] [expr {$vss_top + 0.6}]
+rect via1 [expr {$amp_west - 0.13}] [expr {$vss_top - 0.5}] [expr {$amp_west + 0.13}] [expr {$vss_top + 0.5}]
 
 # Trunks
 load $top_cell -silent
