@@ -585,11 +585,13 @@ set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
 
 # CMFB amplifier PMOS side and the PMOS clamp
 # The clamps are drawn a finger at a time, so that every finger has its gate contact on top
-proc clamp_fingers {kind w l nf gate} {
+# The PMOS clamp keeps m1 over the lower part of its strips only, next to its tracks. The NMOS
+# clamp keeps full strips, because its shortened m1 left a notch under the spacing rule.
+proc clamp_fingers {kind w l nf gate {contacts {}}} {
     set fingers {}
     for {set i 0} {$i < $nf} {incr i} {
         if {$i % 2 == 0} { set ends {IFN IFP} } else { set ends {IFP IFN} }
-        lappend fingers [list $kind [expr {double($w) / $nf}] $l 1 $gate {*}$ends]
+        lappend fingers [list $kind [expr {double($w) / $nf}] $l 1 $gate {*}$ends $contacts]
     }
     return $fingers
 }
@@ -598,7 +600,7 @@ set pmos_misc [list \
     [list $p $pswitch_w $pswitch_l $pswitch_nf EN VCMFB VDD] \
     [list $p $mirror_w $mirror_l $mirror_nf MIR MIR VDD] \
     [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD] \
-    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B]]
+    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B {viadrn +40 viasrc +40}]]
 set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
     $pmos_misc below {IFP VCMFB MIR NB VBN IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
 tap_ring n [ring_of $row_load1] {s w e}
