@@ -573,15 +573,17 @@ set sy [expr {$rdeg_y + ($hy1 + $hy2) / 2.0}]
 track SN -2 2 $sy 0.6
 foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
 
-# PMOS loads in two rows, each side's units alternating and mirrored between the rows
+# PMOS loads in two rows as a cross-coupled pair: each side holds half of one row and the other half
+# of the next, so an IF track spans half a row and the two IF tracks overlap only where a row-2 track
+# reaches its trunk
 set nmos_top [lindex [ring_of $row_quad] 3]
 set well_gap 6.0
 # VDD has m1 over the bottom quarter of its strips only, and each IF track (0.4 um) over the
 # upper part keeps clear of VDD and of the other side's drain metal
 set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
-    [with_contacts [pattern_units CABABABD $load] {VDD +24 IFP -30 IFN 30}] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
+    [with_contacts [pattern_units CAAABBBD $load] {VDD +24 IFP -30 IFN 30}] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
-    [with_contacts [pattern_units DBABABAC $load] {VDD +24 IFN -30 IFP 30}] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
+    [with_contacts [pattern_units DBBBAAAC $load] {VDD +24 IFN -30 IFP 30}] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 
 # CMFB amplifier PMOS side and the PMOS clamp
 # The clamps are drawn a finger at a time, so that every finger has its gate contact on top
