@@ -598,11 +598,11 @@ proc clamp_fingers {kind w l nf gate {contacts {}}} {
     return $fingers
 }
 set pmos_misc [list \
+    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B {viadrn +40 viasrc +40}] \
     [list $p $pswitch_w $pswitch_l $pswitch_nf EN_B NB VBN] \
     [list $p $pswitch_w $pswitch_l $pswitch_nf EN VCMFB VDD] \
     [list $p $mirror_w $mirror_l $mirror_nf MIR MIR VDD] \
-    [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD] \
-    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B {viadrn +40 viasrc +40}]]
+    [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD]]
 set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
     $pmos_misc below {IFP VCMFB MIR NB VBN IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
 tap_ring n [ring_of $row_load1] {s w e}
