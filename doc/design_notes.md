@@ -112,28 +112,38 @@ from their schematics.
 - **The IF nodes still carried about 149 fF of wiring each**, which put the IF pole near 270 MHz. Most
   of it sat in the device rows rather than in the long trunks. Every source and drain strip had m1 over
   its whole finger, so each IF track over the load rows and the quad crossed VDD, DP or DN metal at every
-  finger, and IFP and IFN strips faced each other across the gaps between load units. The loads now have
-  VDD on their outer strips. The generator's contact coverage (viadrn, viasrc) gives each strip m1 only
-  near its own track: VDD over the bottom quarter of the load fingers, and the IF drains over the top or
-  the middle, where their own track runs. In the quad, IFP keeps the top quarter, IFN the bottom quarter
-  and DP and DN the middle. The IF tracks over the loads are 0.4 um wide and 0.9 um apart, the IF trunks
-  are 1 um wide and run just outside the amplifier rows, and the IF bypass caps sit beside the resistors.
+  finger. The IFP and IFN tracks also ran side by side along both load rows, and their strips faced each
+  other across the gaps between load units. These changes brought the IF wiring down:
+  - The loads are a cross-coupled pair of half rows (CAAABBBD over DBBBAAAC), with VDD on the outer
+    strips, so an IF track spans half a row and the two IF tracks overlap only where a row-2 track
+    reaches its trunk.
+  - The generator's contact coverage (viadrn, viasrc) gives each strip m1 only near its own track. VDD
+    keeps the bottom quarter of the load fingers and the IF drains the part under their track. In the
+    quad, IFP keeps the top quarter, IFN the bottom quarter and DP and DN the middle. The PMOS clamp
+    keeps the lower part next to its tracks.
+  - The IF tracks over the loads are 0.4 um wide and 0.9 um apart. The IF trunks are 1 um wide and run
+    just outside the amplifier rows, whose p-tap ring has no wide straps on the sides they pass.
+  - The IF bypass caps sit beside the resistors, and the PMOS clamp is at the west end of its row, so
+    IFP and IFN each carry one long clamp track.
+
   The figures below are Cw* sums from the extracted layout (`signoff extract signoff/mixer_core.toml
   mixer_core`).
 
   | Wiring capacitance | Before | After |
   |---|---|---|
-  | IFP, total | 149.0 fF | 86.0 fF |
-  | IFN, total | 145.3 fF | 82.8 fF |
-  | IFP to IFN | 21.0 fF | 9.2 fF |
-  | IFP to VDD | 44.4 fF | 20.2 fF |
+  | IFP, total | 149.0 fF | 78.6 fF |
+  | IFN, total | 145.3 fF | 79.4 fF |
+  | IFP to IFN | 21.0 fF | 6.4 fF |
+  | IFP to VDD | 44.4 fF | 19.2 fF |
   | DP and DN, total | 87.3 and 86.2 fF | 75.0 and 74.2 fF |
   | SP and SN, total | 158.8 and 150.4 fF | 158.8 and 150.4 fF |
 
-  The conversion bench at ss_hot with the extracted core reads 7.10 dB, against 6.75 dB before the change
+  The conversion bench at ss_hot with the extracted core reads 7.13 dB, against 6.75 dB before the change
   (`signoff sim signoff/mixer_core.toml conversion --corner ss_hot`). The other corners were not rerun.
   What is left on IFP lies mostly inside the load fingers, where the local interconnect of each drain
-  runs beside two VDD strips and two gates (VBP 11.4 fF, VSTEER 5.5 fF).
+  runs beside two VDD strips and two gates (VBP 10.3 fF, VSTEER 5.5 fF), and in the quad (DP 8.1 fF,
+  DN 5.2 fF). The NMOS clamp keeps full m1 strips, because shortening them left a notch under the m1
+  spacing rule.
 
 ## IIP3 at ss_hot: three attempts with the level search
 
