@@ -159,8 +159,8 @@ proc place {info x y} {
 }
 
 # MOS unit: strips of m1 over source/drain contacts (drain first) and gate contact pads
-proc mos_unit {kind w l nf topc botc} {
-    set info [device_cell $kind [dict create w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $topc botc $botc]]
+proc mos_unit {kind w l nf topc botc {contacts {}}} {
+    set info [device_cell $kind [dict merge [dict create w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $topc botc $botc] $contacts]]
     set strips {}
     set top {}
     set bottom {}
@@ -252,14 +252,15 @@ proc tap_ring {kind box wide} {
 # diffusion ("over"), or on tracks below the row ("below", for narrow devices); gate nets on
 # tracks above (and below, where the fingers alternate their gate contacts).
 # A source net named in ground_source runs straight down to the ring on m1.
-proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3}} {
+# With band_depth set, the tracks keep to that depth below the top of the strips.
+proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3} {band_depth 0} {contacts {}}} {
     set placed {}
     set width 0
     foreach unit $units {
-        lassign $unit kind w l nf gate drain source
+        lassign $unit kind w l nf gate drain source unit_contacts
         set topc 1
         set botc [expr {$mode eq "over" && $l < 0.26 && $nf > 1 ? 1 : 0}]
-        set info [mos_unit $kind $w $l $nf $topc $botc]
+        set info [mos_unit $kind $w $l $nf $topc $botc [dict merge $contacts $unit_contacts]]
         set bbox [dict get $info bbox]
         set uw [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
         lappend placed [list $info $gate $drain $source $width]
@@ -296,6 +297,7 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
     set nsd [llength $sd_order]
     if {$mode eq "over"} {
         set band_lo [expr {$strip_bottom + 0.15}]
+        if {$band_depth > 0} { set band_lo [expr {$strip_top - $band_depth}] }
         set band_hi [expr {$strip_top - 0.15}]
         set th [expr {($band_hi - $band_lo - ($nsd - 1) * $track_gap) / $nsd}]
         set track_y {}
@@ -442,6 +444,21 @@ proc pattern_units {pattern devices} {
     return $units
 }
 
+# Contact coverage by net: a strip keeps its m1 only near its own track, so a track crosses little
+# metal of other nets.  The generator's drains are the outer strips; "+" keeps the bottom part of
+# a strip, "-" the top part and a bare number the middle (as a percentage of the finger).
+proc with_contacts {units coverage} {
+    set out {}
+    foreach unit $units {
+        lassign $unit kind w l nf gate drain source
+        if {$gate ne "-"} {
+            lappend unit [list viadrn [dict get $coverage $drain] viasrc [dict get $coverage $source]]
+        }
+        lappend out $unit
+    }
+    return $out
+}
+
 # Rows are measured in a scratch cell first, then drawn at their place
 set scratch_count 0
 proc measure_row {args} {
@@ -491,11 +508,12 @@ set gm [dict create \
 set tail [dict create \
     A [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SP VSS] \
     B [list $n [expr {double($tail_w) / $tail_units}] $tail_l [expr {$tail_nf / $tail_units}] VBT SN VSS]]
+# VDD takes the outer strips, so no IFP strip faces an IFN strip across a gap between units
 set load [dict create \
-    A [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP IFP VDD] \
-    B [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP IFN VDD] \
-    C [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER IFP VDD] \
-    D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER IFN VDD]]
+    A [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP VDD IFP] \
+    B [list $p [expr {double($bias_w) / $bias_units}] $bias_l [expr {$bias_nf / $bias_units}] VBP VDD IFN] \
+    C [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER VDD IFP] \
+    D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER VDD IFN]]
 
 # Trunks (m3, vertical): x and width
 trunk SP -13 1.5
@@ -506,8 +524,9 @@ trunk RFP -21 1.0
 trunk RFN 21 1.0
 trunk LOP_I -24 1.0
 trunk LON_I 24 1.0
-trunk IFP -29 2.0
-trunk IFN 29 2.0
+# The IF trunks run just outside the amplifier rows, to keep the IF tracks there short
+trunk IFP -14.25 1.0
+trunk IFN 14.25 1.0
 trunk VBT -8 1.0
 trunk VBP -46 1.0
 trunk VSTEER 46 1.0
@@ -530,7 +549,7 @@ set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg b
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
     [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
-    [pattern_units XABCDDCBAX $quad] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
+    [with_contacts [pattern_units XABCDDCBAX $quad] {IFP -25 IFN +25 DP 50 DN 50}] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
 tap_ring p [ring_of $row_tail] {s w e}
 tap_ring p [ring_of $row_gm] {w e}
 tap_ring p [ring_of $row_quad] {n w e}
@@ -554,31 +573,36 @@ set sy [expr {$rdeg_y + ($hy1 + $hy2) / 2.0}]
 track SN -2 2 $sy 0.6
 foreach x {-1.5 -0.5 0.5 1.5} { via1 $x $sy }
 
-# PMOS loads in two rows, each side's units alternating and mirrored between the rows
+# PMOS loads in two rows as a cross-coupled pair: each side holds half of one row and the other half
+# of the next, so an IF track spans half a row and the two IF tracks overlap only where a row-2 track
+# reaches its trunk
 set nmos_top [lindex [ring_of $row_quad] 3]
 set well_gap 6.0
-# IFP and IFN tracks kept 0.9 um apart over the long load rows, for less coupling between them
+# VDD has m1 over the bottom quarter of its strips only, and each IF track (0.4 um) over the
+# upper part keeps clear of VDD and of the other side's drain metal
 set row_load1 [draw_row [expr {$nmos_top + $well_gap}] \
-    [pattern_units CABABABD $load] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9]
+    [with_contacts [pattern_units CAAABBBD $load] {VDD +24 IFP -30 IFN 30}] over {IFP IFN} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 set row_load2 [draw_row [expr {[lindex [ring_of $row_load1] 3] - 0.5}] \
-    [pattern_units DBABABAC $load] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9]
+    [with_contacts [pattern_units DBBBAAAC $load] {VDD +24 IFN -30 IFP 30}] over {IFN IFP} {VBP VSTEER} {} {VDD} 0.8 0.9 1.85]
 
 # CMFB amplifier PMOS side and the PMOS clamp
 # The clamps are drawn a finger at a time, so that every finger has its gate contact on top
-proc clamp_fingers {kind w l nf gate} {
+# The PMOS clamp keeps m1 over the lower part of its strips only, next to its tracks. The NMOS
+# clamp keeps full strips, because its shortened m1 left a notch under the spacing rule.
+proc clamp_fingers {kind w l nf gate {contacts {}}} {
     set fingers {}
     for {set i 0} {$i < $nf} {incr i} {
         if {$i % 2 == 0} { set ends {IFN IFP} } else { set ends {IFP IFN} }
-        lappend fingers [list $kind [expr {double($w) / $nf}] $l 1 $gate {*}$ends]
+        lappend fingers [list $kind [expr {double($w) / $nf}] $l 1 $gate {*}$ends $contacts]
     }
     return $fingers
 }
 set pmos_misc [list \
+    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B {viadrn +40 viasrc +40}] \
     [list $p $pswitch_w $pswitch_l $pswitch_nf EN_B NB VBN] \
     [list $p $pswitch_w $pswitch_l $pswitch_nf EN VCMFB VDD] \
     [list $p $mirror_w $mirror_l $mirror_nf MIR MIR VDD] \
-    [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD] \
-    {*}[clamp_fingers $pl $clampp_w $clampp_l $clampp_nf CLAMP_B]]
+    [list $p $mirror_w $mirror_l $mirror_nf MIR VCMFB VDD]]
 set row_pmisc [draw_row [expr {[lindex [ring_of $row_load2] 3] - 0.5}] \
     $pmos_misc below {IFP VCMFB MIR NB VBN IFN} {EN_B EN MIR CLAMP_B} {} {VDD} 1.5]
 tap_ring n [ring_of $row_load1] {s w e}
@@ -602,7 +626,8 @@ set nmos_misc [list \
     {*}[clamp_fingers $nl $clampn_w $clampn_l $clampn_nf CLAMP]]
 set row_nmisc [draw_row [expr {[lindex [ring_of $row_pmisc] 3] + $well_gap}] \
     $nmos_misc below {IFP MIR VCMFB TAIL T1 T2 T3 VBN NB IFN} {CLAMP VSNS VREF NB EN EN_B} {} {VSS} 1.5]
-tap_ring p [ring_of $row_nmisc] {s n w e}
+# No wide straps on its sides, where the IF trunks pass
+tap_ring p [ring_of $row_nmisc] {s n}
 
 # Passives above the amplifier: a track channel, the sense and zero resistors, then the MIM caps
 set nmisc_top [lindex [ring_of $row_nmisc] 3]
@@ -660,11 +685,12 @@ resistor_chain $rzero_w $rzero_l $rzero_segments $zero_x {IFN ZN}
 # MIM caps: the bottom plate (m3) and the top plate (m4, down to m3 through via3) each reach
 # the channel on an m3 stub
 set cap_y [expr {$resistor_y + $rsense_l / $rsense_segments + 6.0}]
-proc mim {w l x top_net bottom_net side} {
+proc mim {w l x top_net bottom_net side {base ""}} {
     global cap_y
+    if {$base eq ""} { set base $cap_y }
     set info [device_cell sky130_fd_pr__cap_mim_m3_1 [dict create w $w l $l]]
     set bbox [dict get $info bbox]
-    set y [expr {$cap_y - [lindex $bbox 1]}]
+    set y [expr {$base - [lindex $bbox 1]}]
     place $info $x $y
     set plate [lindex [lsort -real -index 2 [dict get $info m3]] end]
     set plate_bottom [expr {[lindex $plate 1] + $y}]
@@ -697,8 +723,9 @@ proc largest {rects} {
     return $best
 }
 mim $ccomp_w $ccomp_l -20 ZP VSTEER -1
-mim $cbyp_w $cbyp_l -11 IFP VSNS 1
-mim $cbyp_w $cbyp_l 11 IFN VSNS -1
+# The small bypass caps sit beside the resistors, so their IF stubs stay short
+mim $cbyp_w $cbyp_l -12 IFP VSNS 1 $resistor_y
+mim $cbyp_w $cbyp_l 12 IFN VSNS -1 $resistor_y
 mim $ccomp_w $ccomp_l 20 ZN VSTEER 1
 
 # CREF: VREF on top, its bottom plate to the amplifier ring (VSS)
@@ -732,16 +759,17 @@ proc m1_to_m3 {x y w} {
     rect via2 [expr {$x - $w/2}] [expr {$y + $w/2 + 0.5}] [expr {$x + $w/2}] [expr {$y + $w + 1.0}]
     rect m3 [expr {$x - $w/2 - 0.1}] [expr {$y + $w/2 + 0.4}] [expr {$x + $w/2 + 0.1}] [expr {$y + $w + 1.1}]
 }
-# The VSS riser stays west of the IFP trunk, with an m1 arm back to the tail ring
+# The VSS riser stays west of the IFP trunk, with an m1 arm back to the tail ring and an m2 arm
+# to the amplifier ring's west tap
 set vss_x [expr {min([lindex [ring_of $row_tail] 0] - 1.0, -35.7)}]
 rect m1 [expr {$vss_x - 0.8}] 3.2 [lindex [ring_of $row_tail] 0] 4.8
 set vss_top [expr {[lindex [ring_of $row_nmisc] 1] + 1.5}]
-set amp_west [expr {[lindex [ring_of $row_nmisc] 0] - 1.0}]
+set amp_west [expr {[lindex [ring_of $row_nmisc] 0] + 0.25}]
 m1_to_m3 $vss_x 4.0 1.2
 rect m3 [expr {$vss_x - 1.5}] 5.0 [expr {$vss_x + 1.5}] [expr {$vss_top + 1.0}]
 rect via2 [expr {$vss_x - 1.0}] [expr {$vss_top - 0.5}] [expr {$vss_x + 1.0}] [expr {$vss_top + 0.5}]
-rect m2 [expr {$vss_x - 1.1}] [expr {$vss_top - 0.6}] [expr {$amp_west + 0.7}] [expr {$vss_top + 0.6}]
-rect via1 [expr {$amp_west - 0.6}] [expr {$vss_top - 0.5}] [expr {$amp_west + 0.6}] [expr {$vss_top + 0.5}]
+rect m2 [expr {$vss_x - 1.1}] [expr {$vss_top - 0.6}] [expr {$amp_west + 0.25}] [expr {$vss_top + 0.6}]
+rect via1 [expr {$amp_west - 0.13}] [expr {$vss_top - 0.5}] [expr {$amp_west + 0.13}] [expr {$vss_top + 0.5}]
 
 # Trunks
 load $top_cell -silent
