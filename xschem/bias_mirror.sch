@@ -100,7 +100,7 @@ C {sky130_fd_pr/res_high_po.sym} 620 30 0 0 {name=R2 W=4 L=12 mult=1 model=res_h
 C {lab_pin.sym} 620 0 0 0 {name=l60 lab=SLO}
 C {lab_pin.sym} 620 60 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 600 30 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=M14 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=M14 L=0.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 1 {name=l63 lab=VBL}
 C {lab_pin.sym} 780 -150 0 0 {name=l64 lab=VBL}
 C {lab_pin.sym} 820 -120 0 1 {name=l65 lab=VSS}

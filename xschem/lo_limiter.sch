@@ -75,8 +75,8 @@ C {lab_pin.sym} 160 80 0 1 {name=l25 lab=CS}
 C {lab_pin.sym} 120 110 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 160 140 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 160 110 0 1 {name=l28 lab=VSS}
-T {Tail: 54 fingers of the VBL unit (W=5 L=0.5, 50 uA each); 2.1 to 2.3 mA flows, the tail near triode under the low input level} -200 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=270 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Tail: 54 fingers of the VBL unit (W=10 L=0.5, 50 uA each), wide for a low Vdsat under the low input level} -200 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=540 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 120 280 0 0 {name=l30 lab=VBL}
 C {lab_pin.sym} 160 310 0 1 {name=l31 lab=VSS}
