@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, by reading the requirements and the plan only, and fixed
-where a case failed. A second reading added N1. Each row gives the failing case, its severity, the fix
-or the reason for none, and the run that covers it. Figures are from the schematic in the CI run
-(``signoff run signoff/erdgilbertmixer.toml``) unless the row says otherwise.
+where a case failed. A second reading added N1, and a reading of the first circuit's netlists and
+waveforms added R10 to R16. Each row gives the failing case, its severity, the fix or the reason for
+none, and the run that covers it. Figures are from ``signoff run signoff/erdgilbertmixer.toml`` at
+commit a11cb53, with the Gilbert core extracted from its layout and the limiter and bias block from
+their schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,61 +22,108 @@ or the reason for none, and the run that covers it. Figures are from the schemat
        so one side cuts off at every envelope peak.
      - High
      - No bleeding. Each quad side carries its whole 2 mA tail.
-     - twotone prints the least gm-device current. At -13 dBm tones it is 0.54 to 0.80 mA over the
-       corners. At the settled tone level (-2.6 to -6.8 dBm) it falls to 0.003 to 0.05 mA, so the
-       quad is starved at the level the specification sets.
+     - ``make headroom`` prints the least gm-device current at -13 dBm tones: 0.39 to 0.78 mA over the
+       corners and crossings (schematic).
    * - R2
      - The stack budget left out the IF swing, the source swing and the LO lift, which coincide at the
        IF trough at ss, 1.71 V, -40 C.
      - High
-     - Moderate inversion throughout, the replica bias, a quad widened to W=45. Still open.
-     - twotone prints min(Vds - Vdsat). At -13 dBm tones at tt the conducting quad switch is 151 mV
-       below Vdsat at the trough and the gm device 26 mV, with the tails 16 mV above. Listed in
-       signoff/pending (headroom). The crossing runs outside CI have not been made.
+     - Moderate inversion throughout, the replica bias, and the changes of R11.
+     - See R11.
    * - R3
      - Active-high enables wired to active-low ports left the CMFB off and the clamp on, with no gain.
      - High
      - Every enable active high. Complements come from kit inverters in mixer_analog.
-     - conversion and wake run the macro's own enables: final gain 9.10 dB at tt, READY 323.5 ns after
+     - conversion and wake run the macro's own enables: final gain 9.24 dB at tt, READY 323.5 ns after
        PD falls.
    * - R4
      - The model had no load parameter and would read 0.9 dB high.
      - Medium
-     - R_p and C_p from a load_cmfb run at each corner.
+     - R_p and C_p from a run of the extracted core at its IF port (R16).
      - Pending: comes with the model.
    * - R5
      - A series L and shunt C at a high-impedance node measure another loop.
      - High
      - Middlebrook double injection at the amplifier output, both sides loaded, LO frozen in each state.
-     - cmfb_loop with the bias block, gm stage and quad below the loads: 65.6 to 73.9 degrees over the
-       corners, 69.1 degrees at worst over 20 mismatch samples. The transient CM step moves VCMFB
-       with 16 to 23 % overshoot.
+     - cmfb_loop: 67.5 to 72.2 degrees over the corners, 65.8 degrees at worst over 20 mismatch
+       samples, with the loop broken between VCMFB and VSTEER around the extracted core (R14).
    * - R6
      - A single output cap meeting 55 degrees slews for over 1 us at wake.
      - High
      - Split load (the loop steers 28 of 88 fingers a side), Miller compensation to the IF nodes with
        nulling resistors, VCMFB parked at VDD while disabled.
-     - wake: gain 500 ns after release within 0.027 dB of final at every corner.
+     - wake: gain 500 ns after release within 0.007 dB of final at every corner.
    * - R7
      - Clamping the IF to VDD/2 opens the CMFB loop, which winds up during the clamp.
      - High
      - The clamp shorts IFP to IFN only, and the loop runs closed from BIAS_EN.
-     - wake prints the IF common mode at release and at 500 ns: 0.899 and 0.894 V at tt, 0.855 and
-       0.849 V at ss_hot.
+     - wake prints the IF common mode at release: 0.899 V at tt, 0.857 V at ss_hot.
    * - R8
      - Resistors high, hot gm, slow LO edges and extra capacitance put ss_hot at 5.8 to 6.2 dB.
      - High
-     - R_deg cut to about 115 ohm, quad W=45. Budget at least 6.7 dB at ss_hot before extraction.
-     - conversion: 7.39 dB at ss_hot, 8.90 dB at worst over 10 mismatch samples at tt. The extracted
-       core is pending.
+     - R_deg about 115 ohm, gm devices W=180, quad W=60, IF wiring kept short. Budget at least 6.7 dB
+       at the worst corner and crossing, extracted.
+     - conversion: 7.21 dB at ss_hot, 8.99 dB at worst over 10 mismatch samples. The fast, hot,
+       low-supply crossing reads 6.57 dB (doc/crossings.md), below the budget, and stays listed.
    * - R9
      - The model's cubic term from the gm stage alone would sit 10 dB high, and with clipping one rerun
        does not land the tones 10 dB below the intercept.
      - Medium
-     - a3 and a clip level fitted to the core's two-tone run. The twotone bench searches the level,
-       at most four runs, to within 0.5 dB of IIP3 - 10 dB, or prints no figure.
-     - twotone settles at tt, ss_cold and ff_hot. At ss_hot no level settles (three attempts in the
-       design notes), and the row is open. The model half is pending.
+     - a3 and a clip level fitted to the core's two-tone run. The twotone bench reads as in R10.
+     - twotone gives a figure at every corner. The model half is pending.
+   * - R10
+     - The upward level search walked into clipping and read 5.44 dBm at tt, against 2.3 to 2.5 dBm
+       read at -25 to -13 dBm tones, and found no level at ss_hot.
+     - High
+     - Read at -19 and -13 dBm, then at most three steps up. The figure is the lowest intercept read up
+       to the first level where the tones stand closer than 10 dB to the intercept, with the
+       interpolated intercept there.
+     - tcltest cases in tests/measure.test (rising, falling, never settling, overshoot, crossing between
+       -19 and -13 dBm, both orders, garbled input). twotone prints g at each level. The figure reads
+       0.43 dBm (ss_hot) to 1.51 dBm (ff_hot).
+   * - R11
+     - At -13 dBm tones the gm devices left saturation by 26 mV at tt and 66 mV at ss_hot, the tails by
+       24 mV at ff_hot, and the fundamental compressed by 0.5 dB.
+     - High
+     - Tails at L=0.15, gm devices W=180, quad W=60, quad gates lifted 0.27 V above the replica level,
+       limiter inputs on the replica level itself. Nine recorded attempts in the design notes.
+     - ``make headroom`` (schematic): tails at least 23.7 mV and gm devices at least 5.9 mV above Vdsat
+       at every corner and crossing. IIP3 is at least 0 dBm at the four corners but reads -0.44 dBm at
+       ss_cold_rlow, and the gain reads 6.57 dB at ff_hot_low, so the aim stays listed (headroom).
+   * - R12
+     - LO_EN stepped the quad-gate common mode to about 0.3 V for up to 100 ns at ss_hot.
+     - High
+     - The limiter's tail is steered into both loads while LO_EN is low. The LO replica runs 200 uA,
+       so VLOCM settles before LO_EN.
+     - wake prints the least quad-gate common mode after LO_EN, over whole LO periods: 1.28 V (ff_hot)
+       to 1.41 V (ss_hot).
+   * - R13
+     - Device probes and hierarchical names inside the core vanish on the extracted netlist.
+     - High
+     - Figures of locked rows come from ports and from mixer_analog's own nets. Stack margins come
+       from a schematic run (``make headroom``). Command benches list mixer_core in ``cell``.
+     - Every bench runs on the extracted core at every corner. signoff's notes list only the limiter,
+       the bias block and kit cells as simulated from SPICE.
+   * - R14
+     - The CMFB loop bench never saw the drawn core.
+     - High
+     - VCMFB and VSTEER are separate ports of mixer_core, joined in mixer_analog. cmfb_loop injects
+       between them.
+     - cmfb_loop on the extracted core: 67.5 degrees at worst, 65.8 over mismatch. With Magic's wiring
+       the margin first read 57.6 degrees at ss_hot, and the Miller caps went from 6 x 6 to 7 x 7 um.
+   * - R15
+     - Per-finger extraction might push a wake run past the bench time limit.
+     - Medium
+     - The benches sign off on Magic's extraction with each device's fingers merged (``extracted`` key),
+       every wiring capacitor kept.
+     - One wake run at ss_hot took 10 min 46 s on Magic's per-finger netlist (380 instances) and 3 min
+       3 s merged (45 devices), before the IF wiring was reworked. The CI wall time is printed at the
+       end of ``.ci/run``.
+   * - R16
+     - Model parameters from schematic leaves miss the core's own loading.
+     - Medium
+     - Parameters from runs of the extracted core at its IF port.
+     - Pending: comes with the model.
    * - N1
      - PD is the only reset. Held low while the supply rises, it leaves the flip-flops in any state,
        and enables set on exact counts could never come.

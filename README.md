@@ -22,29 +22,42 @@ The bias block sets the RF and LO common modes from replicas of the gm and quad 
 current densities, stacked on resistor levels, and holds the tail reference at the tails' own drain
 voltage through a gm replica. Every node of the stack then follows its devices across corners. The CMFB
 loop steers only about 30 % of each load, so it needs little gain and settles during the wake clamp.
+The limiter's tail is steered into both loads while LO_EN is low, so the quad gates' common mode does not
+move when the LO starts.
 
 ## Results
 
-Schematic figures from `signoff run signoff/erdgilbertmixer.toml` (the CI run), with estimated wire loads.
-The core is not drawn yet, so no figure is from an extracted layout.
+The Gilbert core (gm stage, quad, loads and CMFB amplifier) is drawn in Magic by layout/mixer_core.tcl.
+DRC is clean in the kit's KLayout deck and in Magic, and netgen LVS matches
+(`signoff run signoff/mixer_core.toml`). The benches simulate Magic's extraction of the core with each
+device's fingers merged (`make extract`), so every wiring capacitor that Magic finds is kept. The
+limiter, the bias block and the enable inverters stay schematic.
+
+![mixer_core layout](doc/mixer_core_layout.png)
+
+The extracted figures are from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, the
+command that `.ci/run` calls. Beside them in brackets are the schematic figures of the same circuit, from
+`signoff sim signoff/erdgilbertmixer.toml BENCH --schematic` at that commit (twotone at tt and ss_hot only).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Conversion gain, gate to IF (dB) | 9.07 | 9.16 | 7.39 | 7.76 | at least 6 |
-| Conversion gain, 10 mismatch samples at tt (dB) | 8.90 to 9.28 | | | | at least 6 |
-| Active power (mW) | 10.97 | | | | at most 15 |
-| Two-tone IIP3 (dBm) | 5.44 | 3.62 | no settled level | 7.64 | at least -3 |
-| CMFB phase margin (deg) | 71.3 | 72.8 | 73.9 | 65.6 | at least 55 |
-| CMFB phase margin, 20 mismatch samples at tt (deg) | 69.1 to 74.5 | | | | at least 55 |
-| Gain 500 ns after PD release, distance from final (dB) | 0.014 | 0.027 | 0.020 | 0.003 | at most 1 |
-| Final gain, whole circuit with sequencer (dB) | 9.10 | 9.20 | 7.44 | 7.78 | at least 6 |
-| Power-down supply current (uA) | 0.0011 | 0.0006 | 0.0044 | 0.020 | at most 2 |
-| DSB noise figure, .noise estimate with the quad frozen (dB) | 14.8 | | | | stretch, at most 12 |
+| Conversion gain, gate to IF (dB) | 9.24 (9.59) | 9.19 (9.55) | 7.21 (7.69) | 8.23 (8.75) | at least 6 |
+| Conversion gain, 10 mismatch samples at tt (dB) | 8.99 to 9.53 | | | | at least 6 |
+| Active power (mW) | 12.11 (12.06) | | | | at most 15 |
+| Two-tone IIP3 (dBm) | 1.41 (1.97) | 0.94 | 0.43 (0.62) | 1.51 | at least -3 |
+| CMFB phase margin (deg) | 72.2 (78.8) | 67.5 (73.2) | 68.2 (74.0) | 70.8 (76.8) | at least 55 |
+| CMFB phase margin, 20 mismatch samples at tt (deg) | 65.8 to 77.4 | | | | at least 55 |
+| Gain 500 ns after PD release, distance from final (dB) | 0.005 | 0.004 | 0.007 | 0.001 | at most 1 |
+| Final gain, whole circuit with sequencer (dB) | 9.24 | 9.19 | 7.18 | 8.23 | at least 6 |
+| Power-down supply current (uA) | 0.0012 | 0.0006 | 0.0067 | 0.025 | at most 2 |
+| LO at the quad gates, peak differential (V) | 0.762 (0.837) | 0.766 (0.826) | 0.642 (0.693) | 0.653 (0.716) | at least 0.6 (own row) |
+| DSB noise figure, .noise estimate with the quad frozen (dB) | 14.2 | | | | stretch, at most 12 |
 
-At ss_hot the two-tone search finds no level 10 dB below the intercept, so that corner has no IIP3
-figure and the row is open. The intercept read there at -13 dBm tones is 1.35 dBm.
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
-doc/datasheet.md has the pins and the operating conditions, and doc/design_notes.md and
+The IIP3 is read at -19 and -13 dBm tones and then up toward the level where the tones sit 10 dB below
+the intercept. The figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm
+at tt is missed, and so is the noise figure's. The noise figure is an estimate from .noise, because
+ngspice has no periodic noise analysis. doc/crossings.md has the same rows at the crossings of the
+specification's ranges, doc/datasheet.md the pins and operating conditions, and doc/design_notes.md and
 doc/design_review.rst the design history.
 
 ## Running it
@@ -55,16 +68,20 @@ On a fresh machine of this kind, from the project's root:
 make demo      # conversion and two-tone benches at tt: gain, IIP3 and power
 make test      # what CI runs: Tcl and sequencer tests, then signoff run on every configuration
 make layout    # the Gilbert core drawn in Magic, with its plot in doc/mixer_core_layout.png
+make headroom  # stack margins at -13 dBm tones at every corner and crossing (schematic, outside CI)
+make crossings # each row's bench at the crossings (extracted core, outside CI, about 10 minutes)
 ```
 
-`.ci/run` installs the Debian packages it needs (tcl, tcllib, make), builds every netlist and the
-sequencer from source, calls `make test` and prints signoff/pending.
+`.ci/run` installs the Debian packages it needs (tcl, tcllib, make), builds every netlist, the core's
+layout and extraction and the sequencer from source, calls `make test`, prints signoff/pending and its
+own wall time.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
 the benches at every corner and over the mismatch samples and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in signoff/pending with its reason. The other tools are ngspice, xschem, Icarus Verilog, Yosys and the
-sky130A PDK under `PDK_ROOT`.
+in signoff/pending with its reason. The other tools are ngspice, xschem, Magic, netgen, KLayout (with
+`PYTHON_EXE` naming a Python that has its module), Icarus Verilog, Yosys and the sky130A PDK under
+`PDK_ROOT`.
 
 ## Layout of the project
 
@@ -72,9 +89,10 @@ sky130A PDK under `PDK_ROOT`.
 |---|---|
 | xschem/ | leaf schematics: gm_stage, switch_quad, load_cmfb, cmfb_amp, lo_limiter, bias_mirror |
 | spice/ | mixer_core and mixer_analog, the levels above the leaves |
-| layout/ | the Magic script that draws mixer_core from the kit's device generators, and its plotter |
+| layout/ | the Magic script that draws mixer_core from the kit's device generators, its plotter and its extraction configuration |
 | rtl/ | wake_sequencer.sv |
 | bench/ | ngspice decks, one per figure family |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |
 | tests/ | tcltest and Icarus tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration with the crossings of the specification's ranges, for runs outside CI |

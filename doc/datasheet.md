@@ -4,8 +4,9 @@ A double-balanced Gilbert-cell downconversion mixer for a 2.45 GHz RF and a 2.2 
 and a power-down pin with a defined wake-up. It is a SKY130 macro for a 1.71 to 1.89 V supply and
 -40 to 105 C.
 
-Every figure here is from the schematic with estimated wire loads, from the CI run
-`signoff run signoff/erdgilbertmixer.toml`. None is from an extracted layout yet.
+Every figure here is from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, with the Gilbert
+core extracted from its layout (Magic's extraction, fingers merged) and the limiter and bias block from
+their schematics.
 
 ## Pins
 
@@ -40,16 +41,13 @@ A supply that rises with PD held low is safe: every register state reaches all e
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|---|
-| Voltage conversion gain, gate to IF | RF -30 dBm at 2.45 GHz | 7.39 (ss_hot) | 9.07 | 9.16 (ss_cold) | at least 6 dB |
-| Two-tone IIP3, available source power | 2.40 and 2.50 GHz, tones 10 dB below the intercept | 3.62 (ss_cold) | 5.44 | 7.64 (ff_hot) | at least -3 dBm |
-| Active power | tt, 1.8 V, IREF included | | 10.97 mW | | at most 15 mW |
-| Gain 500 ns after PD release, from final | whole circuit with sequencer | | 0.014 dB | 0.027 dB (ss_cold) | at most 1 dB |
-| Power-down supply current | LO and clock running, IREF excluded | | 1.1 nA | 20 nA (ff_hot) | at most 2 uA |
-| CMFB phase margin | LO frozen in each state | 65.6 (ff_hot) | 71.3 | 73.9 (ss_hot) | at least 55 deg |
-| DSB noise figure, estimate | .noise with the quad frozen, 250 MHz | | 14.8 dB | | stretch, at most 12 dB |
-
-The ss_hot corner has no IIP3 figure: the two-tone search finds no level 10 dB below the intercept
-there, and the row stays open (signoff/pending). At -13 dBm tones the intercept reads 1.35 dBm at ss_hot.
+| Voltage conversion gain, gate to IF | RF -30 dBm at 2.45 GHz | 7.21 (ss_hot) | 9.24 | 9.24 (tt) | at least 6 dB |
+| Two-tone IIP3, available source power | 2.40 and 2.50 GHz, read as in the README | 0.43 (ss_hot) | 1.41 | 1.51 (ff_hot) | at least -3 dBm |
+| Active power | tt, 1.8 V, IREF included | | 12.11 mW | | at most 15 mW |
+| Gain 500 ns after PD release, from final | whole circuit with sequencer | | 0.005 dB | 0.007 dB (ss_hot) | at most 1 dB |
+| Power-down supply current | LO and clock running, IREF excluded | | 1.2 nA | 25 nA (ff_hot) | at most 2 uA |
+| CMFB phase margin | LO frozen in each state | 67.5 (ss_cold) | 72.2 | 72.2 (tt) | at least 55 deg |
+| DSB noise figure, estimate | .noise with the quad frozen, 250 MHz | | 14.2 dB | | stretch, at most 12 dB |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the quad is held in each
 switching state, .noise gives the noise at the IF referred to the 50 ohm source, and 10 log10(pi^2/8)

@@ -100,9 +100,9 @@ from their schematics.
   a 0.34 um body is under the 0.35 um minimum width (P+ poly.1a). R_deg is now W=5 L=0.52, about 1 %
   more resistance.
 - **The quad's nf=9 does not split into two equal units**, so a common centroid of four devices was not
-  possible. The quad was W=45 in 10 fingers of 4.5 um at first, and is W=60 in 12 fingers now, two units a device, placed
-  ABCD DCBA between two dummies.
-- **Conversion gain falls by 0.6 to 0.7 dB after extraction** (8.46, 8.58, 6.70 and 7.31 dB at tt,
+  possible. The quad was W=45 in 10 fingers of 4.5 um at first, and is W=60 in 12 fingers now, two
+  units a device, placed ABCD DCBA between two dummies.
+- **Conversion gain fell by 0.6 to 0.7 dB after extraction** of the first circuit's core (8.46, 8.58, 6.70 and 7.31 dB at tt,
   ss_cold, ss_hot and ff_hot, against 9.07, 9.16, 7.39 and 7.76 dB on the schematic). The loss is the
   wiring on the IF nodes, about 138 fF each, a third of it to VDD. With
   every extracted capacitor on IFP and IFN taken out, the conversion bench reads 9.12 dB at tt. Keeping
@@ -126,8 +126,8 @@ from their schematics.
   - The IF bypass caps sit beside the resistors, and the PMOS clamp is at the west end of its row, so
     IFP and IFN each carry one long clamp track.
 
-  The figures below are Cw* sums from the extracted layout (`signoff extract signoff/mixer_core.toml
-  mixer_core`).
+  The figures below are Cw* sums from the extracted layout (Magic's netlist that `make extract`
+  writes before it merges the fingers).
 
   | Wiring capacitance | Before | After |
   |---|---|---|
@@ -180,11 +180,40 @@ bench at ss_hot (schematic). Margins are the least over the seven.
 | 6 | quad W=60 | 24.7 mV | 4.5 mV | 7.49 dB |
 | 7 | limiter inputs on VLICM, quad gates 0.2 V above it | 25.7 mV | 18.1 mV | 7.32 dB |
 | 8 | quad gates 0.16 V above VLICM | 24.2 mV | 4.4 mV | 7.74 dB |
+| 9 | limiter inputs 0.27 V below the quad gates at the same quad-gate level, IF wiring reworked | 23.7 mV | 5.9 mV | 7.69 dB (7.21 dB extracted) |
 
 Attempt 7 read IIP3 at -0.31 dBm at ss_hot (twotone bench), below the 0 dBm we aim for, so attempt 8
 gives back some of the lift. With attempt 8 the twotone bench reads 1.73, 1.07, 0.38 and 1.90 dBm at tt,
 ss_cold, ss_hot and ff_hot, against 2.47 and 1.01 dBm at tt and ss_hot before. The stack now stays in
 saturation, but the intercept at tt fell because the quad works deeper in triode at the IF trough.
 The conducting switch sits 154 to 220 mV below Vdsat there, which the plan allows while its gm device
-stays saturated. The lowest gain on the schematic is now at the fast, hot, low-supply crossing
-(7.04 dB), where the LO is largest and lifts DP furthest.
+stays saturated. The lowest gain on the schematic is at the fast, hot, low-supply crossing (7.04 dB with attempt 8).
+
+Attempt 9 is the circuit as it stands. With the core extracted, IIP3 reads 0.43 dBm at ss_hot and
+at least 0.94 dBm at the other corners, but -0.44 dBm at ss_cold_rlow, and the gain reads 6.57 dB at
+ff_hot_low (doc/crossings.md). Both meet the specification's rows and miss what we aim for (0 dBm and
+6.7 dB), so the item stays in signoff/pending. The quad-gate lift trades one against the other: at
+ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of about 0.03, 0.1 and
+0.16 V, while the gm margin at ss_hot_rlow went negative below about 0.16 V.
+
+## Drawn core
+
+- **Short tails took gate contacts at both ends,** and the first layout shorted VBT to VSS where the
+  source straps ran down to the ring through the bottom gate pads. The tails' sources now reach VSS on
+  an m2 track over the row, tied to the ring's wide straps at both ends. The VSS riser to the amplifier
+  moved west of the IFP trunk, since the narrower tail row no longer reached past it.
+- **CMFB margin fell to 57.6 degrees at ss_hot on the extracted core** (55.97 degrees at worst over
+  the mismatch samples), against 61.8 on the schematic. The extra IF and VSTEER wiring moved the
+  loop's second pole down. The Miller caps went from 6 x 6 to 7 x 7 um, and the extracted margin is now
+  67.5 degrees at worst (cmfb_loop, signoff run at commit a11cb53).
+- **`signoff extract` checked the stale merged netlist** named by the configuration's `extracted` key
+  and refused to write a new extraction, so a changed layout could never be extracted. The extraction
+  now runs from layout/extract.toml, which has no such key.
+- **The Miller-cap fault stopped building** once the core was extracted, because it changed the
+  schematic alone and the extraction no longer matched it. The patch now changes the schematic and the
+  layout script together, as a designer's slip in the cell would, and cmfb_loop catches it.
+- **The limiter gave 0.596 V of LO at ff_hot_low** with the extracted quad as its load (crossings run
+  at commit bc72c72). Its tail had too little headroom at 1.71 V under the lowered input level. The tail
+  and its VBL unit are now twice as wide (0.614 V there, 0.642 V at worst over the corners).
+- **Magic's per-finger netlist made a wake run 3.5 times slower** (10 min 46 s at ss_hot against 3 min
+  3 s merged). The benches use the merged netlist through the `extracted` key.
