@@ -96,7 +96,7 @@ their schematics, unless the row says otherwise.
      - The limiter's tail is steered into both loads while LO_EN is low. The LO replica runs 200 uA,
        so VLOCM settles before LO_EN.
      - wake prints the least quad-gate common mode after LO_EN, over whole LO periods: 1.28 V (ff_hot)
-       to 1.41 V (ss_hot).
+       to 1.41 V (ss_hot), held to at least 1.1 V by row quad_gate_common_mode.
    * - R13
      - Device probes and hierarchical names inside the core vanish on the extracted netlist.
      - High
