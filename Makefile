@@ -35,6 +35,7 @@ unit: all
 	tclsh tests/loopgain.test
 	tclsh tests/merge_fingers.test
 	tclsh tests/running_mean.test
+	tclsh tests/route_violations.test
 	$(MAKE) -s sequencer-test
 
 signoff: all

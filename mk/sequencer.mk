@@ -1,7 +1,7 @@
 # Wake-up sequencer: Icarus tests, d_cosim image and gate-level SPICE
 
 SEQUENCER_RTL := rtl/wake_sequencer.sv
-SEQUENCER_TESTS := timeline reset start_states
+SEQUENCER_TESTS := timeline reset start_states wake_model
 SEQUENCER_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: sequencer-test
@@ -17,6 +17,11 @@ sequencer-test: $(SEQUENCER_TESTS:%=build/seq/%_tb.vvp)
 	exit $$status
 
 build/seq/%_tb.vvp: tests/sequencer/%_tb.sv $(SEQUENCER_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# The bench around the real-number model
+build/seq/wake_model_tb.vvp: tests/sequencer/wake_model_tb.sv $(SEQUENCER_RTL) model/mixer_rn.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

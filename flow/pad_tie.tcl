@@ -1,0 +1,4 @@
+# Tie cells one site apart from their neighbours, before every legalisation
+# conb_1 beside some cells breaks npc.2 in the kit's DRC
+
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -80,8 +80,8 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 the benches at every corner and over the mismatch samples and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending with its reason. The other tools are ngspice, xschem, Magic, netgen, KLayout (with
-`PYTHON_EXE` naming a Python that has its module), Icarus Verilog, Yosys and the sky130A PDK under
-`PDK_ROOT`.
+`PYTHON_EXE` naming a Python that has its module), Icarus Verilog, Yosys, OpenROAD with the stock
+OpenROAD flow under `FLOW_HOME`, and the sky130A PDK under `PDK_ROOT`.
 
 ## Layout of the project
 
@@ -91,6 +91,7 @@ in signoff/pending with its reason. The other tools are ngspice, xschem, Magic, 
 | spice/ | mixer_core and mixer_analog, the levels above the leaves |
 | layout/ | the Magic script that draws mixer_core from the kit's device generators, its plotter and its extraction configuration |
 | rtl/ | wake_sequencer.sv |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | bench/ | ngspice decks, one per figure family |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |
 | tests/ | tcltest and Icarus tests, their inputs in tests/cases, planted faults in tests/faults |

@@ -65,6 +65,12 @@ from the schematic, and each names the bench and corner that gave it.
 - **The start-state test flagged 48 states** whose unreachable synchroniser value 10 shows every output
   high for one edge and then restarts the wake. The check is that every output is high for good by
   edge 12.
+- **The stock flow never returned from its final report.** The clock tree builder had added a dummy
+  load whose output has no net, and the report's image step stopped on it (GUI-0111) and waited. The
+  flow now builds the tree without dummy loads (`-dont_use_dummy_load` in CTS_ARGS), and finishes in
+  about a minute on two cores.
+- **Padding for the tie cell was first given as Liberty cells**, which the detailed placer does not
+  take (DPL-0039). It takes master names.
 
 ## Benches
 

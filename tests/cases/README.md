@@ -6,3 +6,8 @@ split into the two injections, plus a garbled table and one with a missing colum
 are typed by hand. The fingers_* netlists, also typed by hand, feed tests/merge_fingers.test: two
 devices of two fingers each (one finger drawn the other way round), with a resistor, a capacitor and a
 continuation line, plus a garbled parameter and a device with no width.
+
+The route_* files feed tests/route_violations.test. route_drc_four.rpt is the detailed router's report
+after its first pass on the sequencer (four violations), route_drc_spaced.rpt the older indented form
+typed by hand, and the logs are typed excerpts of the router's counts. route_drc_garbled.rpt,
+route_drc_cut.rpt and route_nocount.log must fail.
