@@ -18,8 +18,8 @@ set_timing_derate -late 1.05
 
 # Power-down
 # PD clears every register and holds the OR clock gate high, whenever it comes.
-# At its release only the first synchroniser stage has a D of 1, so recovery
-# and the gate's check need a bound, not a clock relation; removal is moot.
+# At its release only the first synchroniser stage has a D of 1, so the clears
+# need a bound on their delay but no clock relation, and removal is moot.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports PD]
 set_false_path -hold -from [get_ports PD]
 
