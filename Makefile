@@ -35,6 +35,8 @@ unit: all
 	tclsh tests/loopgain.test
 	tclsh tests/merge_fingers.test
 	tclsh tests/running_mean.test
+	tclsh tests/model_fit.test
+	tclsh tests/model/mixer_rn.test
 	$(MAKE) -s sequencer-test
 
 signoff: all

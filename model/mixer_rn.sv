@@ -35,13 +35,22 @@ module mixer_rn #(
 
     // Conversion
     // The IF current and the load found at one input event are held until the next,
-    // and the IF moves by the exact step response of its pole over that time.
+    // and the IF moves by the exact step response of its pole over that time. Where the
+    // LO changed sign during the step, the step is split at the zero crossing found by
+    // linear interpolation, since the 1 ps event grid alone puts spurs of -65 dBc at
+    // multiples of 200 MHz on a 2.2 GHz LO.
     realtime lo_start, last;
-    real current, resistance, settled, decay;
+    real current, resistance, settled, span, share, last_lo;
+
+    function automatic real approach(input real start, input real target, input real seconds,
+                                     input real tau);
+        return target + (start - target) * $exp(-seconds / tau);
+    endfunction
 
     initial begin
         lo_start = 0.0;
         last = 0.0;
+        last_lo = 0.0;
         current = 0.0;
         resistance = 2.0 * R_P;
         if_out = 0.0;
@@ -51,10 +60,13 @@ module mixer_rn #(
 
     always @(rf or lo or bias_en or lo_en or if_en) begin
         // the step just ended
-        settled = current * resistance;
-        decay = $exp(-($realtime - last) * NS / (resistance * C_P / 2.0));
-        if_out = (bias_en === 1'b1) ? settled + (if_out - settled) * decay : 0.0;
+        span = ($realtime - last) * NS;
+        share = ((lo >= 0.0) != (last_lo >= 0.0)) ? last_lo / (last_lo - lo) : 1.0;
+        settled = approach(if_out, current * resistance, share * span, resistance * C_P / 2.0);
+        settled = approach(settled, -current * resistance, (1.0 - share) * span, resistance * C_P / 2.0);
+        if_out = (bias_en === 1'b1) ? settled : 0.0;
         last = $realtime;
+        last_lo = lo;
 
         // the next step: the clamp puts R_CLAMP across the differential load
         resistance = (if_en === 1'b1) ? 2.0 * R_P : 2.0 * R_P * R_CLAMP / (2.0 * R_P + R_CLAMP);
