@@ -17,8 +17,8 @@ set strong_dbm -13.0
 set model_from 80e-9
 set model_to 100e-9
 
-# The LO at the quad gates settles within about 20 ns of LO_EN at tt (wake bench), four time
-# constants of this value. No figure of this bench depends on it.
+# The LO at the quad gates reaches 99 % of its final amplitude 20 to 25 ns after LO_EN (wake bench
+# at tt), about four time constants of this value. No figure of this bench depends on it.
 set tau_lo 5e-9
 
 cd $folder

@@ -60,6 +60,26 @@ ngspice has no periodic noise analysis. doc/crossings.md has the same rows at th
 specification's ranges, doc/datasheet.md the pins and operating conditions, and doc/design_notes.md and
 doc/design_review.rst the design history.
 
+## Real-number model
+
+model/mixer_rn.sv is a SystemVerilog real-number model for the receiver's own simulations. The gate
+voltage passes a cubic term with a clip level, the quad multiplies it by the LO's sign, and the IF
+current drives one pole. Its defaults are the typical corner's parameters, and the model bench
+(`signoff sim signoff/erdgilbertmixer.toml model --corner CORNER`) reads them afresh at each corner from
+runs of the extracted core, then compares the model in Icarus with a whole-circuit transient.
+
+| Parameter | Read from | tt |
+|---|---|---|
+| GM_ETA | IF short-circuit current at 250 MHz over the gate amplitude, times pi/2, limiter's own LO | 4.899 mS |
+| R_P, C_P | a 250 MHz current into the IF port while the quad switches, IF load on | 582.1 ohm, 830.4 fF |
+| R_CLAMP | the conductance that the closed clamp adds to the port, LO frozen | 260.9 ohm |
+| A3 | the worse IM3 product of the core's two-tone run at -19 dBm | 2.422 /V^2 |
+| V_CLIP | the model's intercept at -13 dBm put on the core's | 271.6 mV |
+| TAU_LO | the LO's settling after LO_EN in the wake bench (fixed) | 5 ns |
+
+The model's gain lies within 0.024 dB of the transistors' at the four corners (row model_gain_agreement,
+at most 0.5 dB), and doc/design_notes.md has every parameter at every corner.
+
 ## Running it
 
 On a fresh machine of this kind, from the project's root:
@@ -91,7 +111,8 @@ in signoff/pending with its reason. The other tools are ngspice, xschem, Magic, 
 | spice/ | mixer_core and mixer_analog, the levels above the leaves |
 | layout/ | the Magic script that draws mixer_core from the kit's device generators, its plotter and its extraction configuration |
 | rtl/ | wake_sequencer.sv |
-| bench/ | ngspice decks, one per figure family |
+| model/ | the real-number model, mixer_rn.sv |
+| bench/ | ngspice decks, one per figure family, and the model's Icarus testbench |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |
 | tests/ | tcltest and Icarus tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |

@@ -217,3 +217,58 @@ ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of a
   and its VBL unit are now twice as wide (0.614 V there, 0.642 V at worst over the corners).
 - **Magic's per-finger netlist made a wake run 3.5 times slower** (10 min 46 s at ss_hot against 3 min
   3 s merged). The benches use the merged netlist through the `extracted` key.
+
+## Real-number model
+
+The model bench (`tclsh scripts/model.tcl`, bench `model`) reads the parameters of model/mixer_rn.sv
+from runs of the extracted core at its IF port and then compares the model in Icarus with a
+whole-circuit transient. The figures below are from `signoff sim signoff/erdgilbertmixer.toml model`
+at commit 1964409, with the core extracted and the limiter and bias block schematic.
+
+- **R_P and C_P from the frozen LO put the model 1.1 dB high.** With the quad held in one state,
+  the IF port at 250 MHz reads 734 ohm and 838 fF a side at tt, and the composed gain came out
+  10.35 dB against the transistors' 9.24 dB (0.9 to 1.6 dB high over the four corners). While the quad
+  switches, each IF side is connected in turn to a source node (DP, DN) whose capacitance is seen at
+  the RF, where the IF is carried by the LO, so it loads the IF far more than the frozen AC run shows.
+  A 50 uA current at 250 MHz injected into the IF port with the limiter's own LO running reads
+  582 ohm a side at tt. R_P and C_P now come from that run (bench/model_port.sp), the frozen run
+  is kept for R_CLAMP and printed beside it, and the gain error is 0.011 to 0.024 dB over the corners.
+- **The model's LO edges on the 1 ps grid put spurs near -65 dBc** at multiples of 200 MHz, since a
+  2.2 GHz LO repeats on that grid only every 5 ns. Spurs at 100 and 400 MHz moved the model's IM3
+  reading by about 3 %. The model now splits each step at the LO zero crossing found by linear
+  interpolation, and the spurs fall to about -96 dBc.
+- **The model's wake envelope leaked into the IM3 bins.** With TAU_LO = 5 ns from LO_EN at 0 ns the
+  envelope still moves by 3e-4 over 40 to 60 ns, which added about 0.3 % to the IM3 products. The
+  bench and the model tests read the model over 80 to 100 ns.
+- **The clip level fitted on a memoryless sum missed the model's own intercept by 0.06 dB** at -13 dBm.
+  A square-wave LO also converts the clipped two-tone's image band, so the seventh-order product at
+  4 f1 - 3 f2 = 2.1 GHz reaches 100 MHz as well. The fit now brings both sidebands of the LO's first
+  nine odd harmonics to the IF bin, and it agrees with the Icarus reading within 0.01 dB.
+- **The first enable test passed on an empty window.** The testbench takes the first +from_ns it is
+  given, and the test runner put its own default ahead of the test's. The runner now merges the
+  arguments, and the check fails when its window holds no sample.
+
+A3 is fitted to the worse IM3 product at -19 dBm, where the stack is weakly nonlinear, and V_CLIP puts
+the model's worse intercept at -13 dBm on the transistors'. V_CLIP is bounded below by the -19 dBm
+two-tone peak, so that the A3 fit stays clear of the clip, and above by the knee of x - A3 x^3. At
+ff_hot the transistors' intercept rises from 1.51 dBm at -19 dBm to 1.97 dBm at -13 dBm, which a
+compressive clip can't follow, so V_CLIP stays at the knee there and the model reads 1.51 dBm at both
+levels.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| R_P, switching (ohm) | 582.1 | 581.7 | 511.7 | 520.0 |
+| C_P, switching (fF) | 830.4 | 865.6 | 876.0 | 792.0 |
+| R_P, frozen LO, mean of the states (ohm) | 733.9 | 725.9 | 674.0 | 707.2 |
+| R_CLAMP (ohm) | 260.9 | 611.3 | 469.5 | 192.3 |
+| GM_ETA (mS) | 4.899 | 4.951 | 4.320 | 4.636 |
+| A3 (1/V^2) | 2.422 | 2.436 | 3.026 | 2.413 |
+| V_CLIP (mV) | 271.6 | 259.4 | 269.9 | 371.7 (knee) |
+| Transistor gain (dB) | 9.238 | 9.190 | 7.208 | 8.227 |
+| Model gain (dB) | 9.216 | 9.170 | 7.232 | 8.217 |
+| Gain error (dB) | 0.022 | 0.020 | 0.024 | 0.011 |
+| Transistor IIP3, -19 and -13 dBm (dBm) | 1.50, 1.41 | 1.48, 0.94 | 0.53, 0.43 | 1.51, 1.97 |
+| Model IIP3, -19 and -13 dBm (dBm) | 1.49, 1.40 | 1.47, 0.92 | 0.51, 0.42 | 1.50, 1.51 |
+
+The IIP3 here is read at -19 and -13 dBm only, each the worse of the products at 100 and 400 MHz. It is
+not the twotone bench's figure, which steps up toward the level 10 dB below the intercept.
