@@ -56,14 +56,14 @@ rload ifp ifn 2k
 cload ifp ifn 0.25p
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en) v(ready)
-.save v(lo_en) v(xdut.lop_i) v(xdut.lon_i)
+.save v(lo_en) v(bias_en) v(xdut.lop_i) v(xdut.lon_i)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 5p 860n 40n 5p
-linearize v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en) v(lo_en) v(xdut.lop_i) v(xdut.lon_i)
-wrdata wake.txt v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(if_en) v(lo_en) v(xdut.lop_i) v(xdut.lon_i)
+linearize v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(bias_en) v(lo_en) v(if_en) v(ready) v(xdut.lop_i) v(xdut.lon_i)
+wrdata wake.txt v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(bias_en) v(lo_en) v(if_en) v(ready) v(xdut.lop_i) v(xdut.lon_i)
 .endc
 .end

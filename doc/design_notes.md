@@ -217,3 +217,15 @@ ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of a
   and its VBL unit are now twice as wide (0.614 V there, 0.642 V at worst over the corners).
 - **Magic's per-finger netlist made a wake run 3.5 times slower** (10 min 46 s at ss_hot against 3 min
   3 s merged). The benches use the merged netlist through the `extracted` key.
+
+## Model sweeps
+
+- **IM3 of the model read 0.2 dB off at low tone levels** when the bench sampled the LO on the 1 ps
+  grid. The edges then sit up to 0.5 ps off and repeat every 5 ns, which puts lines every 200 MHz at
+  about -60 dBc beside a 2.2 GHz LO. A 2.50 GHz tone mixed with the 2.6 GHz line lands on the 100 MHz
+  IM3 product, and the same happens at every spacing. The sweep bench now flips the LO at the exact
+  zero crossings (1 fs resolution), and the intercept read at -30 dBm tones agrees with
+  sqrt(4 / (3 A3)) within 0.002 dB.
+- **The first blocker sweep took 10 minutes** in Icarus, at 32 k steps a second. A function call per
+  sample and a loop over the tones in the Fourier sums cost several times the arithmetic. The phases
+  are now computed inline and the meter's tones are unrolled, and the blocker sweep takes 3 minutes.
