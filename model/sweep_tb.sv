@@ -1,6 +1,4 @@
-// Long sweeps on the real-number model. +sweep=blocker records the gain of a small wanted tone at
-// 2.45 GHz against the level and offset of an in-band blocker; +sweep=two_tone records fundamentals
-// and IM3 of two close in-band tones against their spacing and level. Tables go to +out=FOLDER.
+// Blocker and close two-tone sweeps on the real-number model (+sweep=blocker|two_tone +out=FOLDER)
 
 `timescale 1ps / 1fs
 

@@ -1,5 +1,4 @@
-# Copies the curve benches' tables from a make curve-data run into doc/curves, each under a header
-# that names its source, command and commit.
+# Curve tables into doc/curves, each under its source, command and commit
 # Usage: tclsh scripts/curve_tables.tcl build/curves doc/curves
 source [file join [file dirname [info script]] measure.tcl]
 

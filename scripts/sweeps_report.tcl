@@ -20,6 +20,22 @@ proc commit {} {
     return $hash
 }
 
+# Paragraphs at 105 columns, as the other documents are
+proc wrap {text} {
+    set lines {}
+    set line {}
+    foreach word [regexp -all -inline {`[^`]*`\S*|\S+} $text] {
+        if {$line ne {} && [string length "$line $word"] > 105} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trimleft "$line $word"]
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
 proc markdown_row {cells} {
     return "| [join $cells { | }] |"
 }
@@ -131,64 +147,64 @@ close $stream
 set spread [expr {[llength $between] ? [tcl::mathfunc::max {*}$between] - [tcl::mathfunc::min {*}$between] : 0.0}]
 set lines {}
 lappend lines "# Blocker and close two-tone sweeps on the model" ""
-lappend lines "These records come from the real-number model (model/mixer_rn.sv) in Icarus, not from transistors.\
+lappend lines [wrap "These records come from the real-number model (model/mixer_rn.sv) in Icarus, not from transistors.\
 `make sweeps` runs model/sweep_tb.sv once for each sweep and then scripts/sweeps_report.tcl, which writes\
 this page and the tables doc/curves/blocker.txt and doc/curves/two_tone_model.txt. This page was made at\
-commit $commit." ""
+commit $commit."] ""
 lappend lines "| Parameter | [join $names { | }] |"
 lappend lines "|---|[string repeat ---| [llength $names]]"
 lappend lines [markdown_row [list Value {*}[lmap value $values {format %g $value}]]]
 lappend lines [markdown_row [list Unit {*}$units]] ""
 if {$is_placeholder} {
-    lappend lines "These are the model's placeholder parameters, not yet fitted to the transistors. The figures\
+    lappend lines [wrap "These are the model's placeholder parameters, not yet fitted to the transistors. The figures\
 below therefore show what the sweeps read and not the macro, and `make sweeps` must be run again once\
-the model bench has set the parameters." ""
+the model bench has set the parameters."] ""
 }
 lappend lines "## How the sweeps run" ""
-lappend lines "The bench drives the model's gate input with the whole EMF of a 50 ohm source, whose available\
+lappend lines [wrap "The bench drives the model's gate input with the whole EMF of a 50 ohm source, whose available\
 power is P = V_emf^2 / (8 x 50 ohm), as the transistor benches do. The RF is stepped every 1 ps. Only the\
 LO's sign counts in the model, so the bench flips it at the exact zero crossings of a 2.2 GHz sine. On\
 the 1 ps grid those edges would sit up to 0.5 ps off, and the lines that this makes every 200 MHz (about\
 -60 dBc) land on the IM3 products. Every frequency is a multiple of a grid that divides the window, so\
 each Fourier window holds whole periods of every tone, and each point starts after 30 time constants of\
-the IF pole." ""
+the IF pole."] ""
 
 lappend lines "## Blocker desensitisation" ""
-lappend lines "The wanted tone is at 2.45 GHz and -40 dBm with the LO at 2.2 GHz, so its IF is 250 MHz. Alone it\
+lappend lines [wrap "The wanted tone is at 2.45 GHz and -40 dBm with the LO at 2.2 GHz, so its IF is 250 MHz. Alone it\
 sees [format %.2f $reference_gain] dB from EMF to IF. The blocker steps from -30 to 0 dBm in 2 dB steps at\
 eight offsets inside the 2.400 to 2.4835 GHz band, and the drop is the wanted tone's gain alone minus its\
-gain beside the blocker." ""
+gain beside the blocker."] ""
 lappend lines "| Offset (MHz) | [join $offsets { | }] |"
 lappend lines "|---|[string repeat ---| [llength $offsets]]"
 lappend lines [markdown_row [list "Blocker for 1 dB drop (dBm)" {*}[lmap crossing $crossings {level_text $crossing}]]] ""
 if {[llength $between] == [llength $crossings] && $spread < 0.05} {
-    lappend lines "The 1 dB point lies at [format %.1f [lindex $between 0]] dBm at every offset. The model has no\
+    lappend lines [wrap "The 1 dB point lies at [format %.1f [lindex $between 0]] dBm at every offset. The model has no\
 memory ahead of its IF pole, so the blocker compresses the wanted tone through the cubic term and the clip\
 alone and the offset does not matter. The transistors may differ where the gate or the tails carry the\
-blocker's beat." ""
+blocker's beat."] ""
 } elseif {[llength $between]} {
-    lappend lines "Over the offsets the 1 dB point lies between [format %.1f [tcl::mathfunc::min {*}$between]]\
-and [format %.1f [tcl::mathfunc::max {*}$between]] dBm." ""
+    lappend lines [wrap "Over the offsets the 1 dB point lies between [format %.1f [tcl::mathfunc::min {*}$between]]\
+and [format %.1f [tcl::mathfunc::max {*}$between]] dBm."] ""
 }
-lappend lines "Gain drop (dB) at each blocker level:" ""
+lappend lines [wrap "Gain drop (dB) at each blocker level:"] ""
 lappend lines "| Blocker (dBm) | [join [lmap offset $offsets {format "%s MHz" $offset}] { | }] |"
 lappend lines "|---|[string repeat ---| [llength $offsets]]"
 lappend lines {*}$drop_rows ""
 
 lappend lines "## Close two-tone tests" ""
-lappend lines "The tones sit at 2.40 GHz and 2.40 GHz plus the spacing, at equal levels from -30 to 0 dBm in 2 dB\
+lappend lines [wrap "The tones sit at 2.40 GHz and 2.40 GHz plus the spacing, at equal levels from -30 to 0 dBm in 2 dB\
 steps. The IM3 products at 2f1 - f2 and 2f2 - f1 fall at 200 MHz less the spacing and 200 MHz plus twice\
 the spacing. Each is referred through the model's own gain at its IF, read from -40 dBm tones at those\
 frequencies, and the worse one gives the intercept. As on the transistor bench, the figure is read where\
 the tones stand 10 dB below the intercept. It is the least intercept from the lowest level up to that\
-crossing, together with the intercept interpolated there. The specification's limit is -3 dBm." ""
+crossing, together with the intercept interpolated there. The specification's limit is -3 dBm."] ""
 lappend lines "| Spacing (MHz) | IM3 at IF (MHz) | Tones at the crossing (dBm) | IIP3 there (dBm) | IM3 low (dBc) | IM3 high (dBc) | IIP3 figure (dBm) | Against -3 dBm |"
 lappend lines "|---|---|---|---|---|---|---|---|"
 lappend lines {*}$summary_rows ""
-lappend lines "Over the spacings the figure lies between [format %.2f [tcl::mathfunc::min {*}$figures]] and\
+lappend lines [wrap "Over the spacings the figure lies between [format %.2f [tcl::mathfunc::min {*}$figures]] and\
 [format %.2f [tcl::mathfunc::max {*}$figures]] dBm. The IM3 columns give each product against its own\
-fundamental at the IF, at the crossing, where the fundamentals are already compressed." ""
-lappend lines "Intercept (dBm) read at each tone level, with the worse product:" ""
+fundamental at the IF, at the crossing, where the fundamentals are already compressed."] ""
+lappend lines [wrap "Intercept (dBm) read at each tone level, with the worse product:"] ""
 lappend lines "| Tones (dBm) | [join [lmap spacing $spacings {format "%s MHz" $spacing}] { | }] |"
 lappend lines "|---|[string repeat ---| [llength $spacings]]"
 lappend lines {*}$intercept_rows

@@ -1,5 +1,4 @@
-// Tests of model/tone_meter.sv. With +case=partial, +case=empty, +case=nan, +case=zero or
-// +case=untuned the run must stop with a non-zero exit; without a case every check must pass.
+// Tests of model/tone_meter.sv; each +case= input must stop the run with a non-zero exit
 
 `timescale 1ps / 1ps
 

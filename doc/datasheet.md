@@ -1,12 +1,12 @@
 # erdgilbertmixer datasheet
 
-A double-balanced Gilbert-cell downconversion mixer for a 2.45 GHz RF and a 2.2 GHz LO, with a 250 MHz IF
-and a power-down pin with a defined wake-up. It is a SKY130 macro for a 1.71 to 1.89 V supply and
--40 to 105 C.
-
-Every figure here is from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, with the Gilbert
-core extracted from its layout (Magic's extraction, fingers merged) and the limiter and bias block from
-their schematics.
+erdgilbertmixer is a double-balanced Gilbert-cell downconversion mixer for the 2.4 GHz ISM band, built as
+a SKY130 hard macro. An RF at 2.45 GHz and an LO at 2.2 GHz give a 250 MHz IF. The RF drives an NMOS
+differential pair with a res_high_po degeneration resistor between its sources, and an NMOS quad switched
+by an on-chip CML limiter commutates its current into PMOS loads. A common-mode feedback loop holds the IF
+at half the supply. A bias block fed from an external reference current sets every bias, and a power-down
+pin parks the whole macro. A small sequencer on a 40 MHz clock brings the blocks up in order after
+power-down is released, so the macro returns to full gain within 500 ns.
 
 ## Pins
 
@@ -15,40 +15,155 @@ their schematics.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | RFP, RFN | input | RF gates, biased inside through 10 kohm each; drive from a balun with no DC path |
 | LOP, LON | input | LO, AC coupled inside; -5 dBm from 50 ohm through a balun |
-| IFP, IFN | output | IF at VDD/2 common mode, for 2 kohm and 0.25 pF differential |
+| IFP, IFN | output | IF, common mode near VDD/2, for 2 kohm and 0.25 pF differential |
 | IREF | input | 50 uA reference current into the pin; shorted to VSS in power-down |
 | PD | input | power-down, active high, asynchronous |
-| CLK | input | 40 MHz sequencer clock; it may run in power-down |
+| CLK | input | 40 MHz sequencer clock; it may keep running in power-down |
 | READY | output | high once the IF is released |
 
-## Operation
+## Operating conditions
 
-While PD is high every bias is parked at its off rail, IREF is dumped to VSS, and the sequencer's clock is
-gated off at its first gate. When PD falls, a two-flop synchroniser passes the release to a saturating
-counter, and the enables rise on the counted clock edges below. Raising PD clears them all at once.
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage | 1.71 | 1.80 | 1.89 | V |
+| Temperature | -40 | 27 | 105 | C |
+| RF frequency | 2.400 | 2.450 | 2.4835 | GHz |
+| LO frequency | | 2.2 | | GHz |
+| LO level, available from 50 ohm | | -5 | | dBm |
+| Reference current into IREF | | 50 | | uA |
+| Sequencer clock | | 40 | | MHz |
+| IF load, differential | | 2 kohm and 0.25 pF | | |
 
-| Clock edge after PD falls | Event |
-|---|---|
-| 2 | BIAS_EN: mirrors, replicas and the CMFB loop start; IFP and IFN are shorted together |
-| 6 | LO_EN: the limiter starts and the quad switches |
-| 12 | IF_EN and READY: the IF clamp opens |
+The RF source is 50 ohm through a balun, and the gates then see the whole source EMF. Levels in dBm are the
+source's available power, V_emf^2 / (8 x 50 ohm) for a peak EMF V_emf.
 
-Measured from PD falling 2 ns after a clock edge, READY rises after 323.5 ns (wake bench, every corner).
-A supply that rises with PD held low is safe: every register state reaches all enables high by edge 12
-(start-state test, all 512 states).
+## Power-down and wake-up
+
+While PD is high every bias sits at its off rail, IREF is shorted to VSS and the sequencer's clock is gated
+off at its first gate. When PD falls, a two-flop synchroniser passes the release to a saturating counter,
+and the enables rise on the counted clock edges below. While BIAS_EN is high and IF_EN still low, a clamp
+shorts IFP to IFN, so the common-mode loop settles before the IF is released. Raising PD clears every
+enable at once.
+
+| Clock edge after PD falls | Enable | Time after PD falls, slowest phase (ns) |
+|---|---|---|
+| 2 | BIAS_EN: mirrors, replicas and the CMFB loop start, IF clamped | 73.5 |
+| 6 | LO_EN: the limiter drives the quad | 173.5 |
+| 12 | IF_EN and READY: the clamp opens | 323.5 |
+
+The times are from the wake bench with PD falling 2 ns after a clock edge, which is the slowest phase. LO_EN
+and IF_EN read 173.5 and 323.5 ns at all four corners in the sign-off run below, and BIAS_EN 73.5 ns at tt
+in the wake curve's run. The gain 500 ns after the release is within 0.007 dB of its final value at every
+corner. A supply that comes up with PD held low is safe, because every register state reaches all enables
+high by edge 12 (start-state test over all 512 states).
 
 ## Characteristics
 
-| Parameter | Conditions | Min | Typ (tt) | Max | Limit |
-|---|---|---|---|---|---|
-| Voltage conversion gain, gate to IF | RF -30 dBm at 2.45 GHz | 7.21 (ss_hot) | 9.24 | 9.24 (tt) | at least 6 dB |
-| Two-tone IIP3, available source power | 2.40 and 2.50 GHz, read as in the README | 0.43 (ss_hot) | 1.41 | 1.51 (ff_hot) | at least -3 dBm |
-| Active power | tt, 1.8 V, IREF included | | 12.11 mW | | at most 15 mW |
-| Gain 500 ns after PD release, from final | whole circuit with sequencer | | 0.005 dB | 0.007 dB (ss_hot) | at most 1 dB |
-| Power-down supply current | LO and clock running, IREF excluded | | 1.2 nA | 25 nA (ff_hot) | at most 2 uA |
-| CMFB phase margin | LO frozen in each state | 67.5 (ss_cold) | 72.2 | 72.2 (tt) | at least 55 deg |
-| DSB noise figure, estimate | .noise with the quad frozen, 250 MHz | | 14.2 dB | | stretch, at most 12 dB |
+The figures come from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, with the Gilbert core
+simulated from its extracted layout (Magic's extraction with the fingers merged) and the limiter and bias
+block from their schematics. They are taken from that run's report (build/signoff/erdgilbertmixer/report.json)
+and the benches' printouts in the same run. Min and max are over the four corners, and the corner that
+gives each is in brackets.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the quad is held in each
-switching state, .noise gives the noise at the IF referred to the 50 ohm source, and 10 log10(pi^2/8)
-is added for the folding of white noise by a square-wave LO. The tails are the largest contributors.
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ss_hot | ss | 1.71 V | 105 C | high |
+| ff_hot | ff | 1.89 V | 105 C | low |
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification |
+|---|---|---|---|---|---|---|
+| Voltage conversion gain, gate to IF | RF -30 dBm at 2.45 GHz, IF 250 MHz | 7.21 (ss_hot) | 9.24 | 9.24 (tt) | dB | at least 6 |
+| Conversion gain over 10 mismatch samples | tt | 8.99 | | 9.53 | dB | at least 6 |
+| Two-tone IIP3, available source power | 2.40 and 2.50 GHz, tones 10 dB below the intercept | 0.43 (ss_hot) | 1.41 | 1.51 (ff_hot) | dBm | at least -3, stretch +3 at tt |
+| Fundamental compression | two tones at -13 dBm | 0.83 (ff_hot) | 0.87 | 1.13 (ss_hot) | dB | |
+| Active power, IREF included | RF -30 dBm, LO running | 11.12 (ss_cold) | 12.11 | 12.89 (ff_hot) | mW | at most 15 at tt |
+| IF common mode | RF -30 dBm | 0.850 (ss_cold) | 0.897 | 0.942 (ff_hot) | V | |
+| CMFB phase margin | LO frozen in each state | 67.5 (ss_cold) | 72.2 | 72.2 (tt) | deg | at least 55 |
+| CMFB phase margin over 20 mismatch samples | tt | 65.8 | | 77.4 | deg | at least 55 |
+| Gain 500 ns after PD release, distance from final | whole circuit with sequencer | 0.001 (ff_hot) | 0.005 | 0.007 (ss_hot) | dB | at most 1 |
+| Final gain, whole circuit with sequencer | after READY | 7.18 (ss_hot) | 9.24 | 9.24 (tt) | dB | at least 6 |
+| Power-down supply current | LO and CLK running, IREF excluded | 0.6 (ss_cold) | 1.2 | 24.6 (ff_hot) | nA | at most 2 uA at ff_hot |
+| LO at the quad gates, peak differential | LO -5 dBm | 0.642 (ss_hot) | 0.762 | 0.766 (ss_cold) | V | at least 0.6 (the project's own row) |
+| DSB noise figure, estimate from .noise | quad frozen in each state, 250 MHz | | 14.2 | | dB | stretch, at most 12 |
+
+The two-tone intercept is read at -19 and -13 dBm tones and then stepped up toward the level where the
+tones sit 10 dB below it. Each IM3 product (100 and 400 MHz) is referred through the gain at its own IF, and
+the figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm at tt is missed
+(1.41 dBm), and so is the noise figure's (14.2 dB against 12 dB). Power at the three other corners is
+printed by the conversion bench and not judged, because the specification sets it at tt alone.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the quad is held in each switching state, .noise gives the output noise referred to the
+50 ohm source, and 10 log10(pi^2 / 8) is added for the folding of white noise by a square-wave LO. The worse
+state counts. The tails are the largest contributors.
+
+The same rows were also run at three crossings of the specification's ranges (slow and cold or hot with
+low resistors at 1.71 V, fast and hot at 1.71 V). Every row holds there, with the gain down to 6.57 dB at
+ff_hot_low and the IIP3 down to -0.44 dBm at ss_cold_rlow (doc/crossings.md).
+
+## Curves
+
+The transistor curves are from `make curve-data`, which runs curves/curves.toml (the project's
+configuration with three more benches) at tt with the core extracted and the limiter and bias block
+schematic. `make plots` draws them with scripts/plot_curves.tcl. Each table in doc/curves names the
+command and commit that made it, and each plot carries the run and commit in a corner.
+
+![Conversion gain against IF frequency](curves/gain_if.png)
+
+Conversion gain from the gate to the IF, with the RF at -30 dBm swept from 2.25 to 2.65 GHz so that the IF
+runs from 50 to 450 MHz (gain_curve bench, transistors, core extracted, tt). The gain falls with the pole
+at the IF (loads, IF wiring and the 0.25 pF load), and a single pole near 325 MHz fits the curve within
+0.05 dB at 250 MHz.
+
+![Fundamental and IM3 against tone level](curves/two_tone.png)
+
+IF amplitudes of two tones at 2.40 and 2.50 GHz against their level (level_curve bench, transistors, core
+extracted, tt). The points are the fundamental at 200 MHz and the IM3 products at 100 and 400 MHz. The lines
+are the real-number model from `make sweeps` at the same frequencies (100 MHz spacing in doc/sweeps.md).
+Until the model bench has set the model's parameters from the extracted core, the lines come from its
+placeholder parameters and do not describe the macro.
+
+![IF amplitude after PD release](curves/wake.png)
+
+IF amplitude at 250 MHz in 20 ns windows against the end of each window after PD falls, with the enable
+edges dashed (wake_curve bench, the wake bench's deck with the sequencer RTL in d_cosim, transistors, core
+extracted, tt). A small signal passes the closed clamp from LO_EN on, and the IF reaches its full
+amplitude within 30 ns of IF_EN.
+
+![Blocker desensitisation on the model](curves/blocker.png)
+
+Gain drop of a -40 dBm wanted tone at 2.45 GHz against the level of a blocker at eight offsets inside the
+band (blocker sweep of `make sweeps`, real-number model). The model has no memory ahead of its IF pole, so
+the offsets fall on one curve. Its parameters are placeholders until the model bench sets them, so the
+1 dB point shown describes the model and not yet the macro (doc/sweeps.md).
+
+![Gilbert core layout](mixer_core_layout.png)
+
+The Gilbert core as drawn by layout/mixer_core.tcl (`make layout`): gm stage, common-centroid quad, loads
+and CMFB amplifier. The limiter and bias block are not drawn.
+
+## Real-number model
+
+model/mixer_rn.sv is a real-number SystemVerilog model of the macro for system simulation. It covers the
+conversion gain with the quad's switching efficiency, the cubic term with a clip level, the IF pole and the
+enables, and its IF changes on every input event, so its inputs should be driven every 1 or 2 ps.
+
+| Port | Type | Function |
+|---|---|---|
+| rf | real in | differential gate voltage (V) |
+| lo | real in | LO; only its sign counts |
+| bias_en, lo_en, if_en | logic in | the sequencer's enables |
+| if_out | real out | differential IF voltage across the load (V) |
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| GM_ETA | A/V | conversion transconductance with the switching efficiency; the IF short-circuit current at the IF is (2/pi) GM_ETA times the gate amplitude |
+| R_P, C_P | ohm, F | one IF side to AC ground, the IF load included |
+| R_CLAMP | ohm | IFP to IFN while IF_EN is low |
+| A3, V_CLIP | 1/V^2, V | cubic term and clip level of the gate voltage |
+| TAU_LO | s | rise of the conversion after LO_EN |
+
+The blocker and close two-tone sweeps of doc/sweeps.md run on this model (`make sweeps`, about 7 minutes on
+two cores).
