@@ -86,7 +86,7 @@ set marks ""
 set row 0
 foreach {name time} $events {
     append marks "set arrow from $time, graph 0 to $time, graph 1 nohead dt 2 lc rgb '#888888'\n"
-    append marks "set label '$name' at $time, graph [expr {0.55 - 0.07 * $row}] offset 0.5, 0 font 'sans,8'\n"
+    append marks "set label '$name' at $time, graph [expr {0.55 - 0.07 * $row}] offset 1, 0 font 'sans,8'\n"
     incr row
 }
 plot wake.png "
