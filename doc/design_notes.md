@@ -278,3 +278,15 @@ levels.
 
 The IIP3 here is read at -19 and -13 dBm only, each the worse of the products at 100 and 400 MHz. It is
 not the twotone bench's figure, which steps up toward the level 10 dB below the intercept.
+
+## Model sweeps
+
+- **IM3 of the model read 0.2 dB off at low tone levels** when the bench sampled the LO on the 1 ps
+  grid. The edges then sit up to 0.5 ps off and repeat every 5 ns, which puts lines every 200 MHz at
+  about -60 dBc beside a 2.2 GHz LO. A 2.50 GHz tone mixed with the 2.6 GHz line lands on the 100 MHz
+  IM3 product, and the same happens at every spacing. The sweep bench now flips the LO at the exact
+  zero crossings (1 fs resolution), and the intercept read at -30 dBm tones agrees with
+  sqrt(4 / (3 A3)) within 0.002 dB.
+- **The first blocker sweep took 10 minutes** in Icarus, at 32 k steps a second. A function call per
+  sample and a loop over the tones in the Fourier sums cost several times the arithmetic. The phases
+  are now computed inline and the meter's tones are unrolled, and the blocker sweep takes 3 minutes.
