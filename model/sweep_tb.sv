@@ -25,7 +25,7 @@ module sweep_tb;
     localparam real LEVEL_STEP_DB = 2.0;
 
     real rf = 0.0;
-    real lo = 1.0;
+    real lo = 0.0;
     real if_out;
     logic bias_en = 1'b0;
     logic lo_en = 1'b0;
@@ -42,23 +42,16 @@ module sweep_tb;
     string sweep;
 
     // LO
-    // Only its sign counts, so it is driven as the sign of a 2.2 GHz sine, flipped at the exact zero
-    // crossings. On the 1 ps grid the edges sit up to 0.5 ps off, which makes lines every 200 MHz at
-    // about -60 dBc, and these land on the IM3 products.
+    // Sampled on the RF's grid; the model finds each zero crossing between two samples itself
     localparam real LO_PHASE = 0.1;
+    real lo_omega;
 
-    initial begin : lo_drive
-        real crossing;
-        lo = ($sin(LO_PHASE) >= 0.0) ? 1.0 : -1.0;
-        for (longint index = 1; ; index++) begin
-            crossing = (index * 0.5 - LO_PHASE / (2.0 * 3.14159265358979323846)) * 1.0e12 / LO_HZ;
-            #(crossing - $realtime) lo = -lo;
-        end
-    end
+    initial lo_omega = per_step(LO_HZ);
 
     // One step of 1 ps: drive the RF, read the IF 1 fs later, after the model has taken the step
     task advance(input bit measuring);
         rf = amplitude[0] * $sin(omega[0] * step) + amplitude[1] * $sin(omega[1] * step);
+        lo = $sin(lo_omega * step + LO_PHASE);
         #0.001;
         if (measuring)
             meter.add(step, if_out);

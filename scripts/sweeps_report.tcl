@@ -53,18 +53,11 @@ set two_tone [sweeps::two_tone_summary [table two_tone two_tone_gain.txt] [table
 set reference [table blocker blocker_reference.txt]
 set parameters [table blocker model_parameters.txt]
 set commit [commit]
-set placeholders [dict create GM_ETA 0.02 R_P 900 C_P 6e-13 R_CLAMP 600 A3 3 V_CLIP 0.3 TAU_LO 5e-09]
 
 # Parameters
 set names {GM_ETA R_P C_P R_CLAMP A3 V_CLIP TAU_LO}
 set units {A/V ohm F ohm 1/V^2 V s}
 set values [lmap name $names {lindex [measure::column $parameters $name] 0}]
-set is_placeholder 1
-foreach name $names value $values {
-    if {abs($value - [dict get $placeholders $name]) > 1e-6 * abs($value)} {
-        set is_placeholder 0
-    }
-}
 foreach name $names value $values {
     if {[lindex [measure::column [table two_tone model_parameters.txt] $name] 0] != $value} {
         error "sweeps_report: the two sweeps ran with different model parameters ($name)"
@@ -155,17 +148,10 @@ lappend lines "| Parameter | [join $names { | }] |"
 lappend lines "|---|[string repeat ---| [llength $names]]"
 lappend lines [markdown_row [list Value {*}[lmap value $values {format %g $value}]]]
 lappend lines [markdown_row [list Unit {*}$units]] ""
-if {$is_placeholder} {
-    lappend lines [wrap "These are the model's placeholder parameters, not yet fitted to the transistors. The figures\
-below therefore show what the sweeps read and not the macro, and `make sweeps` must be run again once\
-the model bench has set the parameters."] ""
-}
 lappend lines "## How the sweeps run" ""
 lappend lines [wrap "The bench drives the model's gate input with the whole EMF of a 50 ohm source, whose available\
-power is P = V_emf^2 / (8 x 50 ohm), as the transistor benches do. The RF is stepped every 1 ps. Only the\
-LO's sign counts in the model, so the bench flips it at the exact zero crossings of a 2.2 GHz sine. On\
-the 1 ps grid those edges would sit up to 0.5 ps off, and the lines that this makes every 200 MHz (about\
--60 dBc) land on the IM3 products. Every frequency is a multiple of a grid that divides the window, so\
+power is P = V_emf^2 / (8 x 50 ohm), as the transistor benches do. The RF and the 2.2 GHz LO are\
+stepped every 1 ps, and the model splits each step at the LO's zero crossing. Every frequency is a multiple of a grid that divides the window, so\
 each Fourier window holds whole periods of every tone, and each point starts after 30 time constants of\
 the IF pole."] ""
 
