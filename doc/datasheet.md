@@ -121,9 +121,10 @@ at the IF (loads, IF wiring and the 0.25 pF load), and a single pole near 325 MH
 
 IF amplitudes of two tones at 2.40 and 2.50 GHz against their level (level_curve bench, transistors, core
 extracted, tt). The points are the fundamental at 200 MHz and the IM3 products at 100 and 400 MHz. The lines
-are the real-number model from `make sweeps` at the same frequencies (100 MHz spacing in doc/sweeps.md).
-Until the model bench has set the model's parameters from the extracted core, the lines come from its
-placeholder parameters and do not describe the macro.
+are the real-number model from `make sweeps` at the same frequencies (100 MHz spacing in doc/sweeps.md),
+with its parameters from the model bench at tt. The model's worse product (100 MHz) lies 0.5 dB above
+the transistors' at -20 dBm tones and 2.3 dB above at -10 dBm. Its 400 MHz product lies 4.1 dB above
+theirs at -20 dBm, because the model's cubic term has no memory and gives both products alike.
 
 ![IF amplitude after PD release](curves/wake.png)
 
@@ -136,8 +137,7 @@ amplitude within 30 ns of IF_EN.
 
 Gain drop of a -40 dBm wanted tone at 2.45 GHz against the level of a blocker at eight offsets inside the
 band (blocker sweep of `make sweeps`, real-number model). The model has no memory ahead of its IF pole, so
-the offsets fall on one curve. Its parameters are placeholders until the model bench sets them, so the
-1 dB point shown describes the model and not yet the macro (doc/sweeps.md).
+the offsets fall on one curve. The wanted tone loses 1 dB beside a -11.4 dBm blocker (doc/sweeps.md).
 
 ![Gilbert core layout](mixer_core_layout.png)
 

@@ -282,11 +282,12 @@ not the twotone bench's figure, which steps up toward the level 10 dB below the 
 ## Model sweeps
 
 - **IM3 of the model read 0.2 dB off at low tone levels** when the bench sampled the LO on the 1 ps
-  grid. The edges then sit up to 0.5 ps off and repeat every 5 ns, which puts lines every 200 MHz at
-  about -60 dBc beside a 2.2 GHz LO. A 2.50 GHz tone mixed with the 2.6 GHz line lands on the 100 MHz
-  IM3 product, and the same happens at every spacing. The sweep bench now flips the LO at the exact
-  zero crossings (1 fs resolution), and the intercept read at -30 dBm tones agrees with
-  sqrt(4 / (3 A3)) within 0.002 dB.
+  grid and the model took the LO's sign at each sample. The edges then sit up to 0.5 ps off and repeat
+  every 5 ns, which puts lines every 200 MHz at about -60 dBc beside a 2.2 GHz LO. A 2.50 GHz tone mixed
+  with the 2.6 GHz line lands on the 100 MHz IM3 product, and the same happens at every spacing. The
+  sweep bench first flipped the LO at its exact zero crossings. Once the model split each step at the
+  LO's interpolated zero crossing, the bench went back to sampling a sine LO on the RF's grid, as the
+  other model benches do.
 - **The first blocker sweep took 10 minutes** in Icarus, at 32 k steps a second. A function call per
   sample and a loop over the tones in the Fourier sums cost several times the arithmetic. The phases
   are now computed inline and the meter's tones are unrolled, and the blocker sweep takes 3 minutes.
