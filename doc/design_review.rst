@@ -39,8 +39,10 @@ their schematics, unless the row says otherwise.
    * - R4
      - The model had no load parameter and would read 0.9 dB high.
      - Medium
-     - R_p and C_p from a run of the extracted core at its IF port (R16).
-     - Pending: comes with the model.
+     - R_P and C_P from a run of the extracted core at its IF port (R16).
+     - model prints each parameter and both gains at every corner. The model lies within 0.011 to
+       0.024 dB of the transistors (row model_gain_agreement). With the IF port read while the LO is
+       frozen it would read 0.92 to 1.60 dB high.
    * - R5
      - A series L and shunt C at a high-impedance node measure another loop.
      - High
@@ -69,8 +71,11 @@ their schematics, unless the row says otherwise.
      - The model's cubic term from the gm stage alone would sit 10 dB high, and with clipping one rerun
        does not land the tones 10 dB below the intercept.
      - Medium
-     - a3 and a clip level fitted to the core's two-tone run. The twotone bench reads as in R10.
-     - twotone gives a figure at every corner. The model half is pending.
+     - A3 fitted to the core's two-tone run at -19 dBm and the clip level to its run at -13 dBm, at each
+       corner. The twotone bench reads as in R10.
+     - twotone gives a figure at every corner. model prints its intercepts at -19 and -13 dBm beside the
+       transistors': within 0.02 dB at both levels and every corner, except 1.51 against 1.97 dBm at
+       -13 dBm at ff_hot, where the transistors' intercept rises with level and a clip can only lower it.
    * - R10
      - The upward level search walked into clipping and read 5.44 dBm at tt, against 2.3 to 2.5 dBm
        read at -25 to -13 dBm tones, and found no level at ss_hot.
@@ -122,8 +127,12 @@ their schematics, unless the row says otherwise.
    * - R16
      - Model parameters from schematic leaves miss the core's own loading.
      - Medium
-     - Parameters from runs of the extracted core at its IF port.
-     - Pending: comes with the model.
+     - Parameters from runs of the extracted core at its IF port, at the corner being run. R_P and C_P
+       are read with a 250 MHz current into the IF port while the limiter's LO switches the quad,
+       because the frozen-LO run misses the source nodes that the quad connects to each IF side in turn
+       (582 against 734 ohm a side at tt). The frozen run gives R_CLAMP.
+     - model at every corner (R4). The tail-reference fault (tests/faults/tail_reference_slip.patch)
+       drops the model's gain below 6 dB and is caught by row model_gain.
    * - N1
      - PD is the only reset. Held low while the supply rises, it leaves the flip-flops in any state,
        and enables set on exact counts could never come.

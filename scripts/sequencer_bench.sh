@@ -27,7 +27,8 @@ run() {
     if [ "$result" -eq 0 ] && [ "$value" -eq 0 ] && grep -q "^PASS $1\$" "$log"; then
         :
     elif [ "$result" -ne 0 ] && [ "$value" -gt 0 ] && grep -q "FAIL $1\$" "$log"; then
-        tail -n 20 "$log" >&2
+        # the log's own verdict line would read as a crash of this command
+        echo "$1: $value failed checks, see $log" >&2
     else
         echo "$1: exit $result, $2 $value, no matching verdict in $log" >&2
         status=1

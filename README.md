@@ -77,22 +77,69 @@ runs of the extracted core, then compares the model in Icarus with a whole-circu
 | V_CLIP | the model's intercept at -13 dBm put on the core's | 271.6 mV |
 | TAU_LO | the LO's settling after LO_EN in the wake bench (fixed) | 5 ns |
 
-The model's gain lies within 0.024 dB of the transistors' at the four corners (row model_gain_agreement,
-at most 0.5 dB), and doc/design_notes.md has every parameter at every corner.
+The model bench at every corner, from the same sign-off run (transistor figures beside the model's, in
+brackets):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Gain, model (transistors) (dB) | 9.22 (9.24) | 9.17 (9.19) | 7.23 (7.21) | 8.22 (8.23) | at least 6 (own row) |
+| Gain error (dB) | 0.022 | 0.020 | 0.024 | 0.011 | at most 0.5 |
+| IIP3 at -19 and -13 dBm tones, model (transistors) (dBm) | 1.40 (1.41) | 0.92 (0.94) | 0.42 (0.43) | 1.50 (1.51) | |
+
+The IIP3 here is the lower of the two readings. At ff_hot the transistors' intercept rises from 1.51 dBm
+at -19 dBm to 1.97 dBm at -13 dBm, which a compressive clip can't follow. doc/design_notes.md has every
+parameter at every corner, and doc/sweeps.md the model's blocker and close two-tone sweeps.
+
+## Sequencer
+
+rtl/wake_sequencer.sv runs in Icarus against the model, and through the stock OpenROAD flow on sky130hd
+with a 40 MHz clock, slow and fast Liberty and a 5 % derate (flow/). Figures from the same sign-off run:
+
+| Figure | Value | Limit |
+|---|---|---|
+| Failed checks, testbench around the model | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+| Routing violations | 0 | 0 |
+| Worst slack, slow corner (ns) | 0.759 | at least 0 |
+| Worst slack, fast corner (ns) | 0.117 | at least 0 |
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy, and each must fail its row.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/miller_cap_slip.patch | Miller caps drawn 3 x 3 um instead of 7 x 7, schematic and layout | cmfb_phase_margin |
+| tests/faults/tail_reference_slip.patch | tail reference device in bias_mirror a quarter of its width | model_gain (model gain -5.97 to -5.25 dB) |
+| tests/faults/lo_enable_late.patch | LO_EN on a count-greater comparison, one edge late | sequencer_bench (9 failed checks) |
+| tests/faults/quad_gates_exchanged.patch | two quad gates exchanged in the layout | LVS of signoff/mixer_core.toml |
 
 ## Running it
 
 On a fresh machine of this kind, from the project's root:
 
 ```
-make demo      # conversion and two-tone benches at tt: gain, IIP3 and power
-make test      # what CI runs: Tcl and sequencer tests, then signoff run on every configuration
-make layout    # the Gilbert core drawn in Magic, with its plot in doc/mixer_core_layout.png
-make headroom  # stack margins at -13 dBm tones at every corner and crossing (schematic, outside CI)
-make crossings # each row's bench at the crossings (extracted core, outside CI, about 10 minutes)
+.ci/run        # the main job: builds everything from source, runs the tests and signs off every configuration
+make test      # the tests: Tcl, model and sequencer tests, then signoff run on every configuration
 ```
 
-`.ci/run` installs the Debian packages it needs (tcl, tcllib, make), builds every netlist, the core's
+Other targets run parts of it, or records that CI does not make:
+
+```
+make demo      # conversion and two-tone benches at tt: gain, IIP3 and power
+make layout    # the Gilbert core drawn in Magic, with its plot in doc/mixer_core_layout.png
+make headroom  # stack margins at -13 dBm tones at every corner and crossing (schematic)
+make crossings # each row's bench at the crossings (extracted core, about 10 minutes)
+make sweeps    # blocker and close two-tone sweeps on the real-number model in Icarus (about 10 minutes)
+make curves    # the transistor runs behind the datasheet's curves at tt, then the plots
+```
+
+`make sweeps` rewrites doc/sweeps.md and the model's tables in doc/curves. `make curve-data` rewrites the
+transistor tables there, and `make plots` draws doc/curves/*.png from the recorded tables. Each table
+names the command and commit that made it. The plots need gnuplot (`apt-get install gnuplot-nox`), which
+`.ci/run` does not install because CI makes no curves.
+
+`.ci/run` installs the Debian packages it needs (tcl, tcllib, make, rsync, patch), builds every netlist, the core's
 layout and extraction and the sequencer from source, calls `make test`, prints signoff/pending and its
 own wall time.
 
@@ -112,9 +159,10 @@ OpenROAD flow under `FLOW_HOME`, and the sky130A PDK under `PDK_ROOT`.
 | layout/ | the Magic script that draws mixer_core from the kit's device generators, its plotter and its extraction configuration |
 | rtl/ | wake_sequencer.sv |
 | flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
-| model/ | the real-number model, mixer_rn.sv |
+| model/ | the real-number model mixer_rn.sv, the sweep bench and its Fourier meter |
 | bench/ | ngspice decks, one per figure family, and the model's Icarus testbench |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |
 | tests/ | tcltest and Icarus tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration with the crossings of the specification's ranges, for runs outside CI |
+| curves/ | the configuration with the datasheet's curve benches, for runs outside CI |
