@@ -5,7 +5,7 @@ The plan was reviewed before design work, by reading the requirements and the pl
 where a case failed. A second reading added N1, and a reading of the first circuit's netlists and
 waveforms added R10 to R16. Each row gives the failing case, its severity, the fix or the reason for
 none, and the run that covers it. Figures are from ``signoff run signoff/erdgilbertmixer.toml`` at
-commit a11cb53, with the Gilbert core extracted from its layout and the limiter and bias block from
+commit 63e0344 (the circuit of commit a11cb53), with the Gilbert core extracted from its layout and the limiter and bias block from
 their schematics, unless the row says otherwise.
 
 .. list-table::

@@ -35,9 +35,10 @@ limiter, the bias block and the enable inverters stay schematic.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
-The extracted figures are from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, the
-command that `.ci/run` calls. Beside them in brackets are the schematic figures of the same circuit, from
-`signoff sim signoff/erdgilbertmixer.toml BENCH --schematic` at that commit (twotone at tt and ss_hot only).
+The extracted figures are from `signoff run signoff/erdgilbertmixer.toml` at commit 63e0344, the
+command that `.ci/run` calls. The circuit is the one of commit a11cb53, whose run gave the same figures.
+Beside them in brackets are the schematic figures, from
+`signoff sim signoff/erdgilbertmixer.toml BENCH --schematic` at a11cb53 (twotone at tt and ss_hot only).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|

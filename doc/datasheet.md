@@ -59,7 +59,8 @@ high by edge 12 (start-state test over all 512 states).
 
 ## Characteristics
 
-The figures come from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, with the Gilbert core
+The figures come from `signoff run signoff/erdgilbertmixer.toml` at commit a11cb53, and the run at
+commit 63e0344 gave the same figures, with the Gilbert core
 simulated from its extracted layout (Magic's extraction with the fingers merged) and the limiter and bias
 block from their schematics. They are taken from that run's report (build/signoff/erdgilbertmixer/report.json)
 and the benches' printouts in the same run. Min and max are over the four corners, and the corner that
@@ -165,5 +166,17 @@ enables, and its IF changes on every input event, so its inputs should be driven
 | A3, V_CLIP | 1/V^2, V | cubic term and clip level of the gate voltage |
 | TAU_LO | s | rise of the conversion after LO_EN |
 
-The blocker and close two-tone sweeps of doc/sweeps.md run on this model (`make sweeps`, about 7 minutes on
-two cores).
+The defaults are the parameters read at tt (GM_ETA 4.899 mS, R_P 582.1 ohm, C_P 830.4 fF, R_CLAMP
+260.9 ohm, A3 2.422 /V^2, V_CLIP 271.6 mV, TAU_LO 5 ns). The model bench reads them afresh at each corner
+from runs of the extracted core and compares the model with the transistors in the same sign-off run as
+the characteristics above.
+
+| Figure | Min | Typ (tt) | Max | Unit | Specification |
+|---|---|---|---|---|---|
+| Model gain, gate to IF at 250 MHz | 7.23 (ss_hot) | 9.22 | 9.22 (tt) | dB | |
+| Model gain against the transistors, distance | 0.011 (ff_hot) | 0.022 | 0.024 (ss_hot) | dB | at most 0.5 |
+| Model IIP3 at -19 and -13 dBm tones, the lower | 0.42 (ss_hot) | 1.40 | 1.50 (ff_hot) | dBm | |
+
+The blocker and close two-tone sweeps of doc/sweeps.md run on this model (`make sweeps`, about 10 minutes
+on two cores). A -40 dBm wanted tone loses 1 dB beside a -11.4 dBm in-band blocker at every offset, and
+the close two-tone figure is 0.34 to 0.43 dBm over spacings of 1 to 100 MHz.
