@@ -36,6 +36,7 @@ unit: all
 	tclsh tests/merge_fingers.test
 	tclsh tests/running_mean.test
 	tclsh tests/route_violations.test
+	tclsh tests/spice_deck.test
 	tclsh tests/model_fit.test
 	tclsh tests/model/mixer_rn.test
 	$(MAKE) -s sequencer-test

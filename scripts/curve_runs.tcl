@@ -1,6 +1,7 @@
 # Datasheet curves on transistors: gain against IF frequency, or fundamentals and IM3 against tone level.
 # Usage: tclsh scripts/curve_runs.tcl gain|levels, as a command bench of curves/curves.toml.
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] spice_deck.tcl]
 
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
@@ -14,42 +15,15 @@ set tone_levels {-25.0 -20.0 -15.0 -10.0 -5.0}
 
 cd $folder
 
-# One ngspice run of a deck with the corner's header and netlist and parameters appended
 proc simulate {template name table parameters {swaps {}}} {
-    global root folder env
-    set stream [open [file join $root bench $template] r]
-    set body [string map [list {$ROOT} $root] [read $stream]]
-    close $stream
-    foreach {old new} $swaps {
-        if {[string first $old $body] < 0} {
-            error "curve_runs: '$old' is not in bench/$template"
-        }
-        set body [string map [list $old $new] $body]
-    }
-
-    set body [join [lrange [split $body \n] 1 end] \n]
+    global root folder
     set deck [file join $folder $name.sp]
-    set stream [open $deck w]
-    puts $stream "* $name"
-    puts $stream ".include $env(SIGNOFF_HEADER)"
-    puts $stream ".include $env(SIGNOFF_NETLIST)"
-    puts $stream [string map {".end\n" ""} "$body\n"]
-    foreach {key value} $parameters {
-        puts $stream ".param $key=$value"
+    if {[catch {spice_deck::write $root bench/$template $deck $name $parameters $swaps} message]} {
+        error "curve_runs: $message"
     }
-    puts $stream ".end"
-    close $stream
-
     file delete -force [file join $folder $table]
-    set log [file join $folder $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
-        error "curve_runs: ngspice failed on $name: $message; see $log"
-    }
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
-    if {[regexp -line {^\s*(Error|ERROR|Fatal).*|Timestep too small.*|simulation\(s\) aborted} $text line]} {
-        error "curve_runs: $name: $line"
+    if {[catch {spice_deck::run $deck [file join $folder $name.log]} message]} {
+        error "curve_runs: $message"
     }
     set result [measure::read_table [file join $folder $table]]
     file rename -force [file join $folder $table] [file join $folder $name.txt]

@@ -2,6 +2,7 @@
 # Runs the bench/model_*.sp decks through ngspice with the corner's header and netlist from signoff,
 # and bench/model_tb.sv with model/mixer_rn.sv in Icarus.
 source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] spice_deck.tcl]
 
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
@@ -24,37 +25,15 @@ set tau_lo 5e-9
 cd $folder
 
 proc simulate {template name outputs {parameters {}}} {
-    global root folder env
-    set stream [open [file join $root bench $template] r]
-    set body [string map [list {$ROOT} $root] [read $stream]]
-    close $stream
-
-    # the run deck gets its own title line
-    set body [join [lrange [split $body \n] 1 end] \n]
+    global root folder
     set deck [file join $folder $name.sp]
-    set stream [open $deck w]
-    puts $stream "* model bench: $name"
-    puts $stream ".include $env(SIGNOFF_HEADER)"
-    puts $stream ".include $env(SIGNOFF_NETLIST)"
-    puts $stream [string map {".end\n" ""} "$body\n"]
-    foreach {key value} $parameters {
-        puts $stream ".param $key=$value"
-    }
-    puts $stream ".end"
-    close $stream
-
+    spice_deck::write $root bench/$template $deck "model bench: $name" $parameters
     foreach output $outputs {
         file delete -force [file join $folder $output]
     }
     set log [file join $folder $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
-        error "model: ngspice failed on $name: $message; see $log"
-    }
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
-    if {[regexp -line {^\s*(Error|ERROR|Fatal).*|Timestep too small.*|simulation\(s\) aborted} $text line]} {
-        error "model: $name: $line"
+    if {[catch {spice_deck::run $deck $log} message]} {
+        error "model: $message"
     }
 
     set tables {}

@@ -1,10 +1,10 @@
 # Two-tone IIP3 read where the tones sit 10 dB below the intercept.
 # Runs bench/twotone.sp through ngspice with the corner's header and netlist from signoff.
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] spice_deck.tcl]
 
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
-set template [file join $root bench twotone.sp]
 set from 40e-9
 set to 60e-9
 set first_levels {-19.0 -13.0}
@@ -16,35 +16,12 @@ set gain_tone_dbm -30.0
 cd $folder
 
 proc simulate {name parameters} {
-    global root folder template env
-    set stream [open $template r]
-    set body [string map [list {$ROOT} $root] [read $stream]]
-    close $stream
-
-    # drop the title line; the run deck gets its own
-    set body [join [lrange [split $body \n] 1 end] \n]
+    global root folder
     set deck [file join $folder $name.sp]
-    set stream [open $deck w]
-    puts $stream "* $name"
-    puts $stream ".include $env(SIGNOFF_HEADER)"
-    puts $stream ".include $env(SIGNOFF_NETLIST)"
-    puts $stream [string map {".end\n" ""} "$body\n"]
-    foreach {key value} $parameters {
-        puts $stream ".param $key=$value"
-    }
-    puts $stream ".end"
-    close $stream
-
+    spice_deck::write $root bench/twotone.sp $deck $name $parameters
     file delete -force [file join $folder twotone.txt]
-    set log [file join $folder $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
-        error "twotone: ngspice failed on $name: $message; see $log"
-    }
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
-    if {[regexp -line {^\s*(Error|ERROR|Fatal).*|Timestep too small.*|simulation\(s\) aborted} $text line]} {
-        error "twotone: $name: $line"
+    if {[catch {spice_deck::run $deck [file join $folder $name.log]} message]} {
+        error "twotone: $message"
     }
     set table [measure::read_table [file join $folder twotone.txt]]
     file rename -force [file join $folder twotone.txt] [file join $folder $name.txt]
