@@ -41,8 +41,8 @@ their schematics, unless the row says otherwise.
      - Medium
      - R_P and C_P from a run of the extracted core at its IF port (R16).
      - model prints each parameter and both gains at every corner. The model lies within 0.011 to
-       0.024 dB of the transistors (row model_gain_agreement). With the IF port read while the LO is
-       frozen it would read 0.92 to 1.60 dB high.
+       0.024 dB of the transistors (row model_gain_agreement). A first version of the bench that took
+       R_P and C_P from the frozen-LO run read 0.92 to 1.60 dB high (doc/design_notes.md).
    * - R5
      - A series L and shunt C at a high-impedance node measure another loop.
      - High
