@@ -71,6 +71,10 @@ from the schematic, and each names the bench and corner that gave it.
   about a minute on two cores.
 - **Padding for the tie cell was first given as Liberty cells**, which the detailed placer does not
   take (DPL-0039). It takes master names.
+- **The LO-enable fault first came back as a bench with no value.** The sequencer bench command copied
+  the end of the testbench's log to stderr when checks failed, and that end holds the testbench's own
+  FATAL verdict, which signoff took as the command failing. The command now names the log instead, and
+  the fault reads 9 failed checks (signoff run at commit 9a3021f).
 
 ## Benches
 
