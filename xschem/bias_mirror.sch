@@ -60,7 +60,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 1020 -370 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 1020 -400 0 1 {name=l40 lab=VDD}
 T {gm replica: 1/40 of the gm device (W=4.5 against 180) at 50 uA against 2 mA} 160 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=M10 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=M10 L=0.18 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 1 {name=l41 lab=VRFCM}
 C {lab_pin.sym} 180 -150 0 0 {name=l42 lab=VRFCM}
 C {lab_pin.sym} 220 -120 0 1 {name=l43 lab=SRF}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 220 0 0 0 {name=l45 lab=SRF}
 C {lab_pin.sym} 220 60 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 200 30 0 0 {name=l47 lab=VSS}
 T {gm replica cascode holds the tail unit's drain at the tails' source level} 360 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M11 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M11 L=0.18 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 1 {name=l48 lab=VBT}
 C {lab_pin.sym} 380 -150 0 0 {name=l49 lab=VRFCM}
 C {lab_pin.sym} 420 -120 0 1 {name=l50 lab=XT}
