@@ -3,7 +3,7 @@
 
 # Device sizes, as in the xschem leaves (W and L in um, W is the total over nf fingers)
 set quad_w 60;     set quad_l 0.15;    set quad_nf 12
-set gm_w 180;      set gm_l 0.15;      set gm_nf 20
+set gm_w 240;      set gm_l 0.18;      set gm_nf 24
 set tail_w 400;    set tail_l 0.15;    set tail_nf 40
 set bias_w 180;    set bias_l 0.5;     set bias_nf 60
 set steer_w 84;    set steer_l 0.5;    set steer_nf 28

@@ -59,19 +59,20 @@ C {lab_pin.sym} 1020 -430 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 1020 -370 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 1020 -400 0 1 {name=l40 lab=VDD}
-T {gm replica: 1/40 of the gm device (W=4.5 against 180) at 50 uA against 2 mA} 160 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=M10 L=0.18 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VRFCM diode: W=2 against the gm devices' 240/40 = 6, so the gm sources sit its extra Vov above SRF;} 160 -300 0 0 0.2 0.2 {}
+T {that share of the source level follows the devices, not the resistor corner} 160 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=M10 L=0.18 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 1 {name=l41 lab=VRFCM}
 C {lab_pin.sym} 180 -150 0 0 {name=l42 lab=VRFCM}
 C {lab_pin.sym} 220 -120 0 1 {name=l43 lab=SRF}
 C {lab_pin.sym} 220 -150 0 1 {name=l44 lab=VSS}
-T {Source level near 0.19 V: tail Vdsat plus the signal swing} 160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 30 0 0 {name=R1 W=1 L=12 mult=1 model=res_high_po spiceprefix=X}
+T {Source level near 0.19 V with M10: tail Vdsat plus the signal swing} 160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 30 0 0 {name=R1 W=1 L=6.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 220 0 0 0 {name=l45 lab=SRF}
 C {lab_pin.sym} 220 60 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 200 30 0 0 {name=l47 lab=VSS}
-T {gm replica cascode holds the tail unit's drain at the tails' source level} 360 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M11 L=0.18 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {gm replica cascode, 1/40 of the gm device, holds the tail unit's drain at the tails' source level} 360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M11 L=0.18 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 1 {name=l48 lab=VBT}
 C {lab_pin.sym} 380 -150 0 0 {name=l49 lab=VRFCM}
 C {lab_pin.sym} 420 -120 0 1 {name=l50 lab=XT}
@@ -82,17 +83,12 @@ C {lab_pin.sym} 420 20 0 1 {name=l52 lab=XT}
 C {lab_pin.sym} 380 50 0 0 {name=l53 lab=VBT}
 C {lab_pin.sym} 420 80 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 420 50 0 1 {name=l55 lab=VSS}
-T {quad replica: W=9 at 200 uA, a little above the switches' density at the LO crossing} 560 -300 0 0 0.2 0.2 {}
+T {VLOCM diode: a quad device at five times the switches' density at the LO crossing. Its extra Vov} 560 -300 0 0 0.2 0.2 {}
+T {lifts the quad sources, and grows when hot or slow as the gm devices' Vdsat does} 560 -285 0 0 0.2 0.2 {}
 T {200 uA, four units, so VLOCM charges the limiter coupling caps well before LO_EN} 560 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M13 L=0.15 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l56 lab=VLICM}
-C {lab_pin.sym} 580 -150 0 0 {name=l57 lab=VLICM}
-T {VLOCM sits 0.27 V above the replica, on R5, to lift the quad sources at the LO crossing;} 560 -240 0 0 0.2 0.2 {}
-T {the limiter inputs take the replica level itself (VLICM), where its pair keeps headroom} 560 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R5 W=1 L=4.25 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 700 -280 0 1 {name=l200 lab=VLOCM}
-C {lab_pin.sym} 700 -220 0 1 {name=l201 lab=VLICM}
-C {lab_pin.sym} 680 -250 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M13 L=0.15 W=1.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 1 {name=l56 lab=VLOCM}
+C {lab_pin.sym} 580 -150 0 0 {name=l57 lab=VLOCM}
 C {lab_pin.sym} 620 -120 0 1 {name=l58 lab=SLO}
 C {lab_pin.sym} 620 -150 0 1 {name=l59 lab=VSS}
 T {Quad source level near 0.19 V} 560 80 0 0 0.2 0.2 {}
@@ -181,3 +177,23 @@ C {iopin.sym} -600 -160 0 0 {name=p13 lab=VLICM}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=VREF}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=VSS}
+T {Limiter input level: a quad replica on its own 50 uA, W=3 for the level of W=9 at 200 uA} 1400 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M25 L=0.5 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -430 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 1380 -400 0 0 {name=l204 lab=PB}
+C {lab_pin.sym} 1420 -370 0 1 {name=l205 lab=VLICM}
+C {lab_pin.sym} 1420 -400 0 1 {name=l206 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -180 0 1 {name=l207 lab=VLICM}
+C {lab_pin.sym} 1380 -150 0 0 {name=l208 lab=VLICM}
+C {lab_pin.sym} 1420 -120 0 1 {name=l209 lab=SLI}
+C {lab_pin.sym} 1420 -150 0 1 {name=l210 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1420 30 0 0 {name=R6 W=1 L=12 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1420 0 0 0 {name=l211 lab=SLI}
+C {lab_pin.sym} 1420 60 0 0 {name=l212 lab=VSS}
+C {lab_pin.sym} 1400 30 0 0 {name=l213 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l214 lab=VLICM}
+C {lab_pin.sym} 1380 400 0 0 {name=l215 lab=EN_B}
+C {lab_pin.sym} 1420 430 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 1420 400 0 1 {name=l217 lab=VSS}
