@@ -1,7 +1,7 @@
 # Runs outside CI: stack margins at every corner and crossing, and each row's bench at the crossings
 
 CROSSINGS_CONFIG := crossings/crossings.toml
-ALL_CORNERS := tt ss_cold ss_hot ff_hot ss_cold_rlow ss_hot_rlow ff_hot_low
+ALL_CORNERS := tt ss_cold ss_hot ff_hot ff_hot_lowv ss_cold_rlow ss_hot_rlow ff_hot_low
 CROSSINGS := ss_cold_rlow ss_hot_rlow ff_hot_low
 CROSSING_BENCHES := conversion twotone cmfb_loop wake powerdown limiter
 
