@@ -141,8 +141,8 @@ names the command and commit that made it. The plots need gnuplot (`apt-get inst
 `.ci/run` does not install because CI makes no curves.
 
 `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, rsync, patch), builds every netlist, the core's
-layout and extraction and the sequencer from source, calls `make test`, prints signoff/pending and its
-own wall time.
+layout and extraction and the sequencer from source, and calls `make test`. At its end, a failed step's
+too, it prints signoff/pending with its wall time and its CPU time (user and system, children included).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
 the benches at every corner and over the mismatch samples and holds each figure to the specification.
