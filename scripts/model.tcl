@@ -114,6 +114,12 @@ set port [fit::port $if_frequency {*}[fit::impedance $port_current $port_amplitu
 set r_p [dict get $port r_p]
 set c_p [dict get $port c_p]
 
+# The IF load as bench/model_port.sp places it, across IFP and IFN (1 kohm and 0.5 pF a side). Keep the
+# two equal, because R_own and C_own are R_P and C_P with this load taken out.
+set load_resistance 2e3
+set load_capacitance 0.25e-12
+set own [fit::own_port $r_p $c_p $load_resistance $load_capacitance]
+
 # IF short-circuit current with the limiter's LO
 set table [lindex [simulate model_short.sp short {short.txt} [list rf_dbm $rf_dbm]] 0]
 set short_current [amplitude $table if_short $if_frequency]
@@ -162,6 +168,8 @@ puts stderr "model: V_CLIP $rule"
 
 figure r_p_ohm %.2f $r_p
 figure c_p_ff %.3f [expr {1e15 * $c_p}]
+figure r_own_ohm %.2f [dict get $own r_own]
+figure c_own_ff %.3f [expr {1e15 * [dict get $own c_own]}]
 figure r_clamp_ohm %.2f $r_clamp
 figure gm_eta_ms %.4f [expr {1e3 * $gm_eta}]
 figure a3_per_v2 %.4f $a3
@@ -200,6 +208,7 @@ foreach level [list $weak_dbm $strong_dbm] run {weak strong} {
 figure gate_mv %.4f [expr {1e3 * $gate}]
 figure transistor_gain_db %.4f $transistor_gain_db
 figure model_gain_db %.4f $model_gain_db
+figure composed_gain_db %.4f [measure::db20 [fit::composed_gain $gm_eta $r_p $c_p $if_frequency]]
 figure gain_error_db %.4f [expr {abs($model_gain_db - $transistor_gain_db)}]
 
 # Each intercept is the worse of the products at 100 and 400 MHz, and each figure the lower of the two levels

@@ -38,6 +38,46 @@ proc fit::port {frequency z_re z_im} {
     return [dict create r_p [expr {0.5 / $y_re}] c_p [expr {2.0 * $y_im / (2.0 * $pi * $frequency)}]]
 }
 
+# The core's own IF port, one side to AC ground, from R_P and C_P with the IF load taken out. The load
+# is given as the deck places it, across IFP and IFN, so each side sees half its resistance and twice
+# its capacitance.
+proc fit::own_port {r_p c_p load_resistance load_capacitance} {
+    set r_p [number $r_p R_P]
+    set c_p [number $c_p C_P]
+    set load_resistance [number $load_resistance "load resistance"]
+    set load_capacitance [number $load_capacitance "load capacitance"]
+    if {$r_p <= 0 || $c_p <= 0 || $load_resistance <= 0 || $load_capacitance < 0} {
+        error "fit: the port ($r_p ohm, $c_p F) and its load ($load_resistance ohm, $load_capacitance F) must be positive"
+    }
+    set side_resistance [expr {$load_resistance / 2.0}]
+    set side_capacitance [expr {2.0 * $load_capacitance}]
+
+    set conductance [expr {1.0 / $r_p - 1.0 / $side_resistance}]
+    if {$conductance <= 0} {
+        error "fit: R_P of $r_p ohm is not below the load's $side_resistance ohm a side"
+    }
+    set c_own [expr {$c_p - $side_capacitance}]
+    if {$c_own <= 0} {
+        error "fit: C_P of $c_p F is not above the load's $side_capacitance F a side"
+    }
+    return [dict create r_own [expr {1.0 / $conductance}] c_own $c_own]
+}
+
+# Conversion gain composed from the parameters, (4/pi) GM_ETA |R_P || C_P|. A square-wave LO puts 2/pi
+# of the switched current at the IF, and the two IF sides add.
+proc fit::composed_gain {gm_eta r_p c_p frequency} {
+    variable pi
+    set gm_eta [number $gm_eta GM_ETA]
+    set r_p [number $r_p R_P]
+    set c_p [number $c_p C_P]
+    set frequency [number $frequency frequency]
+    if {$gm_eta <= 0 || $r_p <= 0 || $c_p < 0 || $frequency <= 0} {
+        error "fit: no gain from GM_ETA $gm_eta, R_P $r_p, C_P $c_p at $frequency Hz"
+    }
+    set x [expr {2.0 * $pi * $frequency * $r_p * $c_p}]
+    return [expr {4.0 / $pi * $gm_eta * $r_p / sqrt(1.0 + $x * $x)}]
+}
+
 # Impedance {re im} from a sine current of this peak and the voltage tone that it makes, both read
 # against the same sine reference (amplitude, phase in degrees)
 proc fit::impedance {current amplitude phase} {

@@ -47,6 +47,69 @@ test port-nan "a NaN impedance fails" -body {
     fit::port 250e6 NaN -300.0
 } -returnCodes error -match glob -result {*NaN*}
 
+# The core's own port, the IF load taken out
+test own-known "500 ohm and 830 fF with the 2 kohm and 0.25 pF load across the port" -body {
+    set own [fit::own_port 500.0 830e-15 2e3 0.25e-12]
+    list [format %.3f [dict get $own r_own]] [format %.3f [expr {1e15 * [dict get $own c_own]}]]
+} -result {1000.000 330.000}
+
+test own-side "the load counts half its resistance and twice its capacitance a side" -body {
+    # across the port the load would leave 1200 ohm and 580 fF, and added 428.6 ohm
+    set own [fit::own_port 750.0 830e-15 2e3 0.25e-12]
+    list [format %.3f [dict get $own r_own]] [format %.3f [expr {1e15 * [dict get $own c_own]}]]
+} -result {3000.000 330.000}
+
+test own-no-load "with no load the port is the core's own" -body {
+    set own [fit::own_port 750.0 830e-15 1e12 0.0]
+    list [format %.3f [dict get $own r_own]] [format %.3f [expr {1e15 * [dict get $own c_own]}]]
+} -result {750.000 830.000}
+
+test own-at-load "R_P equal to the load's side fails" -body {
+    fit::own_port 1000.0 830e-15 2e3 0.25e-12
+} -returnCodes error -match glob -result {*not below the load*}
+
+test own-above-load "R_P above the load's side fails" -body {
+    fit::own_port 1500.0 830e-15 2e3 0.25e-12
+} -returnCodes error -match glob -result {*not below the load*}
+
+test own-negative-c "C_P below the load's side fails" -body {
+    fit::own_port 500.0 400e-15 2e3 0.25e-12
+} -returnCodes error -match glob -result {*not above the load*}
+
+test own-negative-r "a negative R_P fails" -body {
+    fit::own_port -500.0 830e-15 2e3 0.25e-12
+} -returnCodes error -match glob -result {*must be positive*}
+
+test own-garbled "a garbled R_P fails" -body {
+    fit::own_port 5OO 830e-15 2e3 0.25e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+test own-empty "a missing C_P fails" -body {
+    fit::own_port 500.0 {} 2e3 0.25e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+# Composed gain, (4/pi) GM_ETA |R_P || C_P|
+test composed-known "5 mS into 500 ohm with no capacitance" -body {
+    fit::composed_gain 5e-3 500.0 0.0 250e6
+} -match near -result [list [expr {10.0 / $pi}] 1e-12]
+
+test composed-pole "at the pole the gain is 3 dB down" -body {
+    set c_p [expr {1.0 / (2.0 * $pi * 250e6 * 500.0)}]
+    expr {[fit::composed_gain 5e-3 500.0 $c_p 250e6] / [fit::composed_gain 5e-3 500.0 0.0 250e6]}
+} -match near -result [list [expr {1.0 / sqrt(2.0)}] 1e-12]
+
+test composed-defaults "the model's defaults compose 9.22 dB" -body {
+    measure::db20 [fit::composed_gain 4.8986e-3 582.06 0.83035e-12 250e6]
+} -match near -result {9.2224 1e-3}
+
+test composed-zero "no GM_ETA fails" -body {
+    fit::composed_gain 0 500.0 830e-15 250e6
+} -returnCodes error -match glob -result {*no gain*}
+
+test composed-garbled "a garbled C_P fails" -body {
+    fit::composed_gain 5e-3 500.0 830f 250e6
+} -returnCodes error -match glob -result {*not a number*}
+
 # Impedance from a sine current and its voltage tone
 test impedance-known "a magnitude and a lagging phase" -body {
     lassign [fit::impedance 50e-6 0.05 -60.0] re im
