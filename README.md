@@ -78,6 +78,12 @@ runs of the extracted core, then compares the model in Icarus with a whole-circu
 | V_CLIP | the model's intercept at -13 dBm put on the core's | 271.6 mV |
 | TAU_LO | the LO's settling after LO_EN in the wake bench (fixed) | 5 ns |
 
+The bench also prints the core's own IF port, R_own and C_own, which are R_P and C_P with the IF load
+(1 kohm and 0.5 pF a side) taken out. At tt they read 1392.7 ohm and 330.4 fF (model bench at commit
+cad8293, extracted core). The gain composed from the parameters, (4/pi) GM_ETA |R_P || C_P| at 250 MHz,
+is printed as composed_gain_db beside the model's own Icarus reading. At tt it reads 9.2225 dB against
+9.2163 dB, and the 0.006 dB between them is the cubic term at the -30 dBm test tone.
+
 The model bench at every corner, from the same sign-off run (transistor figures beside the model's, in
 brackets):
 

@@ -295,3 +295,40 @@ not the twotone bench's figure, which steps up toward the level 10 dB below the 
 - **The first blocker sweep took 10 minutes** in Icarus, at 32 k steps a second. A function call per
   sample and a loop over the tones in the Fourier sums cost several times the arithmetic. The phases
   are now computed inline and the meter's tones are unrolled, and the blocker sweep takes 3 minutes.
+
+## CI time
+
+CI may get two cores and has two hours, and we hold the whole of `.ci/run` to 150 CPU-minutes. `.ci/run`
+now prints its CPU time (user and system, children included) beside its wall time. The parts below were
+measured on the sources of commit 8f39e06 on this machine, each under `/usr/bin/time -v`, with two jobs
+for the sign-off runs (`signoff run CONFIG -j 2`). The circuit was being reworked on another branch at
+the time, so the absolute figures will move. What they record is each bench's share. The macro's run
+ended in SIGNOFF FAIL, with four rows missed at ff_hot_lowv, but every bench ran at every corner.
+
+| Part | Command | CPU (min) | Wall (min) |
+|---|---|---|---|
+| Build from an empty build/ | `make all` | 0.1 | 0.1 |
+| Tcl, model and sequencer tests | `make unit` | 0.9 | 0.9 |
+| The macro | `signoff run signoff/erdgilbertmixer.toml -j 2` | 72.2 | 42.1 |
+| The drawn core | `signoff run signoff/mixer_core.toml -j 2` | 1.9 | 1.1 |
+| Total | | 75.1 | 44.2 |
+
+The report gives time by check only. In the macro's run the spec check took 1920 s and the faults
+604 s of wall time. The bench times below are the wall times of each bench's run folders, added over
+its corners and samples. Each run is one ngspice thread, so they stand for CPU time, but they read about
+13 % high (81.7 minutes over every run of the spec check and the faults, against 72.2 CPU-minutes).
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| powerdown | 5 | 21.3 | 4.6 min (ff_hot) |
+| model, under the tail-reference fault | 5 | 17.2 | 4.1 min (ff_hot_lowv) |
+| wake | 5 | 15.7 | 3.7 min (ff_hot_lowv) |
+| model | 5 | 10.8 | 2.5 min (ff_hot_lowv) |
+| twotone | 5 | 5.6 | 1.2 min (ss_hot) |
+| limiter | 5 | 3.8 | 0.9 min (tt) |
+| conversion | 15 | 3.8 | 0.3 min (ss_hot) |
+
+At half the budget no bench was shortened. If one must be, powerdown comes first. Its 200 ns run
+averages the supply current over 100 to 200 ns, and the current has settled well before that. A scratch
+copy of the deck that saves from 0 ns (at 8f39e06) reads 0.00118 uA over 100 to 200 ns and 0.00119 uA
+over 75 to 100 ns at tt, and 0.02460 and 0.02461 uA at ff_hot, where the row binds.
