@@ -1,5 +1,8 @@
 lo_limiter testbench, 2.2 GHz LO at -5 dBm into the quad gates of the Gilbert core
 
+* for the LO wiring estimates (lo_wiring) that mixer_analog uses
+.include $ROOT/spice/mixer_analog.spice
+
 .param lo_freq = 2.2e9
 .param lo_emf = 0.356
 .param power_down = 0
@@ -26,7 +29,8 @@ ren en_drive en 2k
 ven_b en_b_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd*power_down})
 ren_b en_b_drive en_b 2k
 
-xlimiter lop lon lop_i lon_i vbl vlocm en en_b vlicm vdd 0 lo_limiter
+xlimiter lop lon lop_i lon_i lop_o lon_o vbl vlocm en en_b vlicm vdd 0 lo_limiter
+xwiring lop lon lop_o lon_o lop_i lon_i 0 lo_wiring
 
 * next stage: the core, RF source idle, IF clamp open, IF load
 xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off
@@ -42,9 +46,7 @@ krf lrf_a lrf_b 0.99999
 rload ifp ifn 2k
 cload ifp ifn 0.25p
 
-* wire loads as in mixer_analog
-cwire_p lop_i 0 20f
-cwire_n lon_i 0 20f
+* RF wire loads as in mixer_analog
 cwire_rfp rfp 0 40f
 cwire_rfn rfn 0 40f
 

@@ -10,13 +10,16 @@ C {iopin.sym} -1300 -440 0 0 {name=p1 lab=LOP}
 C {iopin.sym} -1300 -410 0 0 {name=p2 lab=LON}
 C {iopin.sym} -1300 -380 0 0 {name=p3 lab=LOP_I}
 C {iopin.sym} -1300 -350 0 0 {name=p4 lab=LON_I}
-C {iopin.sym} -1300 -320 0 0 {name=p5 lab=VBL}
-C {iopin.sym} -1300 -290 0 0 {name=p6 lab=VLOCM}
-C {iopin.sym} -1300 -260 0 0 {name=p7 lab=EN}
+C {iopin.sym} -1300 -320 0 0 {name=p12 lab=OP}
+C {iopin.sym} -1300 -290 0 0 {name=p13 lab=ON}
+C {iopin.sym} -1300 -260 0 0 {name=p5 lab=VBL}
+C {iopin.sym} -1300 -230 0 0 {name=p6 lab=VLOCM}
+C {iopin.sym} -1300 -200 0 0 {name=p7 lab=EN}
 C {iopin.sym} -1300 -170 0 0 {name=p10 lab=EN_B}
 C {iopin.sym} -1300 -140 0 0 {name=p11 lab=VINCM}
-C {iopin.sym} -1300 -230 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -1300 -200 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -1300 -110 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -1300 -80 0 0 {name=p9 lab=VSS}
+T {OP and ON are ports so that the level above can load them with the wiring it estimates} -1300 -50 0 0 0.2 0.2 {}
 T {Input coupling: 0.80 pF, 97 % of the LO reaches the pair gates} -1000 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -40 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -940 -70 0 1 {name=l1 lab=GP}
