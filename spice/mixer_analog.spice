@@ -47,7 +47,7 @@ cwiren LON_I VSS 12f
 * The two lines side by side for about 30 um at 2 um spacing
 cwirepn LOP_I LON_I 1f
 
-* Input MIM bottom plates (21.9 x 20.3 um of met3) on the LO pins, which the 25 ohm source drives
-cinputp LOP VSS 9f
-cinputn LON VSS 9f
+* Input MIM bottom plates (31.9 x 30.3 um of met3) on the LO pins, which the 25 ohm source drives
+cinputp LOP VSS 17f
+cinputn LON VSS 17f
 .ends lo_wiring

@@ -20,11 +20,11 @@ C {iopin.sym} -1300 -140 0 0 {name=p11 lab=VINCM}
 C {iopin.sym} -1300 -110 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -1300 -80 0 0 {name=p9 lab=VSS}
 T {OP and ON are ports so that the level above can load them with the wiring it estimates} -1300 -50 0 0 0.2 0.2 {}
-T {Input coupling: 0.80 pF, 97 % of the LO reaches the pair gates} -1000 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -40 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Input coupling: 1.8 pF, because the input swing sets how fully the tail is steered} -1000 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -40 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -940 -70 0 1 {name=l1 lab=GP}
 C {lab_pin.sym} -940 -10 0 1 {name=l2 lab=LOP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -40 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -40 0 0 {name=C2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -820 -70 0 1 {name=l3 lab=GN}
 C {lab_pin.sym} -820 -10 0 1 {name=l4 lab=LON}
 T {Gate bias to VINCM (the RF gate level): 10 kohm, corner near 20 MHz} -1000 60 0 0 0.2 0.2 {}
@@ -37,49 +37,49 @@ C {sky130_fd_pr/res_high_po.sym} -820 180 0 0 {name=R2 W=0.69 L=20 model=res_hig
 C {lab_pin.sym} -820 150 0 1 {name=l8 lab=GN}
 C {lab_pin.sym} -820 210 0 1 {name=l9 lab=VINCM}
 C {lab_pin.sym} -840 180 0 0 {name=l10 lab=VSS}
-T {Loads: 0.84 kohm each (0.75 to 0.98 kohm over the corners)} -200 -420 0 0 0.2 0.2 {}
+T {Loads: 0.67 kohm each (0.56 to 0.79 kohm over the corners and crossings)} -200 -420 0 0 0.2 0.2 {}
 T {Longer loads lose swing at ss_hot, where the pair reaches triode at the output trough} -200 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 60 -280 0 0 {name=R3 W=1.41 L=2.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 -280 0 0 {name=R3 W=1.41 L=1.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 -310 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 60 -250 0 1 {name=l12 lab=ON}
 C {lab_pin.sym} 40 -280 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 -280 0 0 {name=R4 W=1.41 L=2.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 -280 0 0 {name=R4 W=1.41 L=1.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 -310 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 260 -250 0 1 {name=l15 lab=OP}
 C {lab_pin.sym} 240 -280 0 0 {name=l16 lab=VSS}
-T {Pair: W=40 in 8 fingers, low overdrive so that the 0.36 V LO steers the tail} -200 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Pair: W=60 in 12 fingers, L=0.18 because at L=0.15 its ro shunts the loads as much as they conduct} -200 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=M1 L=0.18 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 -110 0 1 {name=l17 lab=ON}
 C {lab_pin.sym} 20 -80 0 0 {name=l18 lab=GP}
 C {lab_pin.sym} 60 -50 0 1 {name=l19 lab=CS}
 C {lab_pin.sym} 60 -80 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -80 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -80 0 0 {name=M2 L=0.18 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 -110 0 1 {name=l21 lab=OP}
 C {lab_pin.sym} 220 -80 0 0 {name=l22 lab=GN}
 C {lab_pin.sym} 260 -50 0 1 {name=l23 lab=CS}
 C {lab_pin.sym} 260 -80 0 1 {name=l24 lab=VSS}
-T {Enable switch: 60 to 80 mV at full current} -200 0 0 0 0.2 0.2 {}
+T {Enable switch: W=80, 30 to 50 mV at full current, which the tail needs more} -200 0 0 0 0.2 0.2 {}
 T {In series with the tail, so VBL stays settled while EN is low and the swing returns within a period} -200 30 0 0 0.2 0.2 {}
 T {While EN is low the tail runs through M5 and M6, half into each load, so the output} 400 -170 0 0 0.2 0.2 {}
 T {common mode and the quad gates do not move when the LO is enabled} 400 -140 0 0 0.2 0.2 {}
-T {Dump pair: W=10, small, because its drains load the LO outputs} 400 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -20 0 0 {name=M5 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Dump pair: W=4, small, because its drains load the LO outputs} 400 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -20 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -50 0 1 {name=l43 lab=ON}
 C {lab_pin.sym} 420 -20 0 0 {name=l44 lab=EN_B}
 C {lab_pin.sym} 460 10 0 1 {name=l45 lab=TAIL}
 C {lab_pin.sym} 460 -20 0 1 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=M6 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -50 0 1 {name=l47 lab=OP}
 C {lab_pin.sym} 580 -20 0 0 {name=l48 lab=EN_B}
 C {lab_pin.sym} 620 10 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 620 -20 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 110 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 110 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 80 0 1 {name=l25 lab=CS}
 C {lab_pin.sym} 120 110 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 160 140 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 160 110 0 1 {name=l28 lab=VSS}
-T {Tail: 54 fingers of the VBL unit (W=10 L=0.5, 50 uA each), wide for a low Vdsat under the low input level} -200 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=540 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Tail: 60 fingers of the VBL unit (W=10 L=0.5, 50 uA each), wide for a low Vdsat under the low input level} -200 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 280 0 0 {name=M4 L=0.5 W=600 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 120 280 0 0 {name=l30 lab=VBL}
 C {lab_pin.sym} 160 310 0 1 {name=l31 lab=VSS}
