@@ -29,7 +29,7 @@ ren en_drive en 2k
 ven_b en_b_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd*power_down})
 ren_b en_b_drive en_b 2k
 
-xlimiter lop lon lop_i lon_i lop_o lon_o vbl vlocm en en_b vlicm vdd 0 lo_limiter
+xlimiter lop lon lop_i lon_i lop_o lon_o vbl vlocm en en_b vdd 0 lo_limiter
 xwiring lop lon lop_o lon_o lop_i lon_i 0 lo_wiring
 
 * next stage: the core, RF source idle, IF clamp open, IF load

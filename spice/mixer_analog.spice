@@ -2,7 +2,7 @@
 
 .subckt mixer_analog VDD VSS RFP RFN LOP LON IFP IFN IREF BIAS_EN LO_EN IF_EN
 xbias IREF BIAS_ON BIAS_OFF VBT VBP VBL VBN VRFCM VLOCM VLICM VREF VDD VSS bias_mirror
-xlimiter LOP LON LOP_I LON_I LOP_O LON_O VBL VLOCM LO_ON LO_OFF VLICM VDD VSS lo_limiter
+xlimiter LOP LON LOP_I LON_I LOP_O LON_O VBL VLOCM LO_ON LO_OFF VDD VSS lo_limiter
 xcore RFP RFN LOP_I LON_I IFP IFN VBT VBP VBN VREF VCMFB VCMFB CLAMP CLAMP_B BIAS_ON BIAS_OFF VDD VSS mixer_core
 
 * RF gate bias, 10 kohm each side so the source sees the gates alone
@@ -47,7 +47,7 @@ cwiren LON_I VSS 12f
 * The two lines side by side for about 30 um at 2 um spacing
 cwirepn LOP_I LON_I 1f
 
-* Input MIM bottom plates (31.9 x 30.3 um of met3) on the LO pins, which the 25 ohm source drives
-cinputp LOP VSS 17f
-cinputn LON VSS 17f
+* Input MIM bottom plates (33.9 x 32.3 um of met3) on the LO pins, which the 25 ohm source drives
+cinputp LOP VSS 19f
+cinputn LON VSS 19f
 .ends lo_wiring
