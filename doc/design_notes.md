@@ -55,6 +55,88 @@ from the schematic, and each names the bench and corner that gave it.
   with the inputs on VLOCM). The limiter inputs now sit on the replica level itself (VLICM), 0.16 V
   below VLOCM, and the tail runs 2.3 mA for the wider quad.
 
+### Swing with the LO wiring estimated
+
+The wiring between the limiter and the quad is estimated in the subcircuit lo_wiring of
+spice/mixer_analog.spice, and the limiter bench instantiates the same subcircuit, so the two can't drift
+apart. Each estimate gives its reason there. In short, each limiter drain carries 16.5 fF (the output
+MIM's met3 bottom plate, which the kit's cap_mim_m3_1 model leaves out, and its strap), each quad-gate
+line 12 fF of met4 and 1 fF to the other line, and each LO pin the input MIM's bottom plate. The
+limiter's drains are ports (OP, ON) so that the level above can load them. We aim for 0.65 V at every
+corner and crossing with these estimates, because the limiter's own extraction will cost more.
+
+The attempts below are limiter bench runs at the five corners and the three crossings
+(`signoff sim signoff/erdgilbertmixer.toml limiter`, and `crossings/crossings.toml` for the crossings),
+with the core extracted and the limiter and bias block from their schematics.
+
+| Attempt | Commit | Change | lo_amplitude_v at the worst points | Limiter current at tt |
+|---|---|---|---|---|
+| 0 | 2d72c8f | none, 20 fF on each quad-gate line | 0.598 V ff_hot_lowv, 0.614 V ff_hot_low, 0.642 V ss_hot | 2.193 mA |
+| 1 | 9ce6d87 | wiring estimated in lo_wiring | 0.579 V ff_hot_lowv, 0.593 V ff_hot_low, 0.623 V ss_hot and ss_hot_rlow | 2.195 mA |
+| 2 | 4ab946c | pair W=60 L=0.18, enable switch W=80, dump pair W=4, input MIMs 30 um, loads L=1.7, 60 tail units | 0.693 V ss_hot, 0.713 V ss_hot_rlow, 0.730 V ff_hot_lowv | 2.530 mA |
+| 3 | d9f5d25 | inputs biased from taps across their own loads, input MIMs 32 um, 56 tail units | 0.693 V ss_hot_rlow, 0.695 V ss_hot, 0.716 V ff_hot_lowv | 2.512 mA |
+
+With attempt 3 the bench reads 0.790, 0.780, 0.695, 0.762 and 0.716 V at tt, ss_cold, ss_hot, ff_hot and
+ff_hot_lowv, and 0.745, 0.693 and 0.725 V at ss_cold_rlow, ss_hot_rlow and ff_hot_low. The limiter draws
+0.32 mA more than before at tt, and the conversion bench reads 12.70 mW of active power there, against
+12.11 mW with attempt 0 (`signoff sim signoff/erdgilbertmixer.toml conversion --corner tt`).
+
+- **0.579 V at ff_hot_lowv once the wiring was estimated.** At the hot corners the pair worked deep in
+  triode at the output trough, and the tail in triode under it. In a copy of the bench deck with probes
+  on the limiter's nodes (commit 9ce6d87, ff_hot_lowv), the output common mode sat at 0.71 V against an
+  input common mode of 1.02 V, the output trough fell to 0.39 V while the gate crest reached 1.19 V, and
+  the tail had 0.13 V across it. An .op of the same circuit with the LO at rest gave the tail a Vdsat of
+  0.155 V, so it carried 2.07 mA (the bench's limiter_current_ma) of its nominal 2.7 mA. An AC run
+  of that copy at 2.2 GHz, with the tail enabled and the LO source at rest, put 213 fF and 2.25 mS on
+  each drain. The quad through its MIM is 154 fF of that, and the pair's ro at L=0.15
+  (1.1 mS) shunts the drain as much as the load does. Attempt 2 lengthens the pair to L=0.18 for its
+  ro, shortens the loads to lift the output common mode, widens the enable switch so the tail gets
+  the room, shrinks the dump pair, and enlarges the input MIMs, since the input swing sets how fully the
+  pair steers the tail.
+- **The limiter moved with the quad's bias level.** With attempt 2 the pair's inputs sat on VLICM,
+  which hangs 0.27 V below VLOCM on the LO replica. A copy of the bench deck with a 0.1 V source in
+  series with the limiter's VINCM (commit 4ab946c) read 0.617 V at ss_hot with VLICM 0.1 V higher,
+  where the pair went deeper into triode, and 0.625 V at ff_hot with it 0.1 V lower, where the tail
+  starved. VLICM also rises where the resistors are high (1.09 V at ss_hot against 1.04 V at tt),
+  because the replica's source resistor is res_high_po, while the limiter's output common mode falls
+  there. Attempt 3 takes each gate's bias from a tap at 0.78 of the load drop below VDD, on a 20 kohm
+  divider across the loads, so the inputs follow the outputs' common mode and VDD. Each gate takes the
+  tap of its own device's drain, so the DC loop is negative. The dividers carry part of the tail
+  current and add no supply current.
+
+With attempt 3 a move of VLOCM reaches the limiter only through the quad's gate capacitance. A copy of
+the bench deck with a 0.1 V source between VLOCM and the limiter's quad-gate resistors (commit d9f5d25)
+reads 0.680 V at worst with VLOCM 0.1 V higher (ss_hot) and 0.701 V with it 0.1 V lower (ss_hot_rlow).
+The same copy with probes gives these levels over 100 to 120 ns (averages, with the trough a minimum and
+the crest a maximum):
+
+| Point | Output CM (V) | Output trough (V) | Input CM (V) | Gate crest (V) | Pair sources (V) | Tail (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.987 | 0.546 | 1.162 | 1.330 | 0.294 | 0.260 |
+| ss_cold | 0.894 | 0.455 | 1.070 | 1.239 | 0.196 | 0.168 |
+| ss_hot | 0.847 | 0.457 | 1.033 | 1.203 | 0.191 | 0.152 |
+| ff_hot | 1.105 | 0.678 | 1.274 | 1.441 | 0.407 | 0.358 |
+| ff_hot_lowv | 0.822 | 0.422 | 1.012 | 1.181 | 0.198 | 0.158 |
+| ss_cold_rlow | 1.060 | 0.633 | 1.200 | 1.368 | 0.303 | 0.269 |
+| ss_hot_rlow | 0.994 | 0.601 | 1.149 | 1.317 | 0.281 | 0.234 |
+| ff_hot_low | 0.888 | 0.481 | 1.065 | 1.233 | 0.238 | 0.195 |
+
+The pair still reaches triode at the output trough at the slow and fast corners with resistors high,
+and the tail sits near its Vdsat there, which is where the swing is lowest.
+
+Checks with attempt 3 (commit d9f5d25, extracted core):
+
+| Bench | Corner | Figure |
+|---|---|---|
+| wake | tt | quad_gate_cm_min_v 1.209 V, gain_error_db 0.0001 dB, final_gain_db 9.141 dB |
+| wake | ss_hot | quad_gate_cm_min_v 1.194 V, gain_error_db 0.003 dB, final_gain_db 7.063 dB |
+| powerdown | ff_hot | supply_current_ua 0.0255 uA |
+| conversion | tt, ss_hot, ff_hot, ff_hot_lowv | gain_db 9.133, 7.080, 8.503, 5.658 dB (9.238, 7.208, 8.227, 5.471 dB with attempt 0) |
+| conversion | ss_cold_rlow, ss_hot_rlow, ff_hot_low | gain_db 10.991, 9.257, 6.757 dB (11.040, 9.297, 6.569 dB with attempt 0) |
+
+The larger LO costs about 0.1 dB of conversion gain at tt and ss_hot and gives about 0.2 dB at
+ff_hot_lowv and ff_hot_low, where the gain is lowest.
+
 ## Sequencer
 
 - **Icarus 13 reads $isunknown of a concatenation as 1** even when every bit is known. The reset test
