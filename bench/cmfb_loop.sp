@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 ven en 0 {vdd}
 venb en_b 0 0
-xbias iref en en_b vbt vbp vbl vbn vrfcm vlocm vlicm vref vdd 0 bias_mirror
+xbias iref en en_b vbt vbp vbl vbn vrfcm vlocm vref vdd 0 bias_mirror
 
 * clamp open
 vclamp clamp 0 0

@@ -21,7 +21,7 @@ rsource_n lo_emf_n lon 25
 * bias block, enabled throughout, or parked with the core in power-down
 vbias_on bias_on 0 {vdd*(1-power_down)}
 vbias_off bias_off 0 {vdd*power_down}
-xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vlicm vref vdd_core 0 bias_mirror
+xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vref vdd_core 0 bias_mirror
 
 * EN rises and EN_B falls at 5 ns with the edges of small inverters
 ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd*(1-power_down)})

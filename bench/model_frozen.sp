@@ -19,7 +19,7 @@ vif if_en 0 {vdd*(1 - clamped)}
 xinvif if_en 0 0 vdd vdd clamp sky130_fd_sc_hd__inv_1
 xbufif clamp 0 0 vdd vdd clamp_b sky130_fd_sc_hd__inv_1
 
-xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vlicm vref vdd 0 bias_mirror
+xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vref vdd 0 bias_mirror
 xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off vdd 0 mixer_core
 
 * RF gate bias and wire load as in mixer_analog, source at rest

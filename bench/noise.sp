@@ -13,7 +13,7 @@ voff bias_off 0 0
 vclamp clamp 0 0
 vclampb clamp_b 0 {vdd}
 
-xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vlicm vref vdd 0 bias_mirror
+xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vref vdd 0 bias_mirror
 xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off vdd 0 mixer_core
 xrbiasp vrfcm rfp 0 sky130_fd_pr__res_high_po_0p35 L=9
 xrbiasn vrfcm rfn 0 sky130_fd_pr__res_high_po_0p35 L=9

@@ -1,7 +1,7 @@
 * Mixer macro, analog part: core, LO limiter, bias, RF gate bias and enable inverters
 
 .subckt mixer_analog VDD VSS RFP RFN LOP LON IFP IFN IREF BIAS_EN LO_EN IF_EN
-xbias IREF BIAS_ON BIAS_OFF VBT VBP VBL VBN VRFCM VLOCM VLICM VREF VDD VSS bias_mirror
+xbias IREF BIAS_ON BIAS_OFF VBT VBP VBL VBN VRFCM VLOCM VREF VDD VSS bias_mirror
 xlimiter LOP LON LOP_I LON_I LOP_O LON_O VBL VLOCM LO_ON LO_OFF VDD VSS lo_limiter
 xcore RFP RFN LOP_I LON_I IFP IFN VBT VBP VBN VREF VCMFB VCMFB CLAMP CLAMP_B BIAS_ON BIAS_OFF VDD VSS mixer_core
 

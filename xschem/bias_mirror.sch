@@ -173,27 +173,6 @@ C {iopin.sym} -600 -300 0 0 {name=p6 lab=VBL}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=VRFCM}
 C {iopin.sym} -600 -240 0 0 {name=p9 lab=VLOCM}
-C {iopin.sym} -600 -160 0 0 {name=p13 lab=VLICM}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=VREF}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=VSS}
-T {Limiter input level: a quad replica on its own 50 uA, W=3 for the level of W=9 at 200 uA} 1400 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M25 L=0.5 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -430 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 1380 -400 0 0 {name=l204 lab=PB}
-C {lab_pin.sym} 1420 -370 0 1 {name=l205 lab=VLICM}
-C {lab_pin.sym} 1420 -400 0 1 {name=l206 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -180 0 1 {name=l207 lab=VLICM}
-C {lab_pin.sym} 1380 -150 0 0 {name=l208 lab=VLICM}
-C {lab_pin.sym} 1420 -120 0 1 {name=l209 lab=SLI}
-C {lab_pin.sym} 1420 -150 0 1 {name=l210 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1420 30 0 0 {name=R6 W=1 L=12 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1420 0 0 0 {name=l211 lab=SLI}
-C {lab_pin.sym} 1420 60 0 0 {name=l212 lab=VSS}
-C {lab_pin.sym} 1400 30 0 0 {name=l213 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 1 {name=l214 lab=VLICM}
-C {lab_pin.sym} 1380 400 0 0 {name=l215 lab=EN_B}
-C {lab_pin.sym} 1420 430 0 1 {name=l216 lab=VSS}
-C {lab_pin.sym} 1420 400 0 1 {name=l217 lab=VSS}
