@@ -516,10 +516,11 @@ set load [dict create \
     D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER VDD IFN]]
 
 # Trunks (m3, vertical): x and width
-trunk SP -13 1.5
-trunk SN 13 1.5
-trunk DP -17 2.0
-trunk DN 17 2.0
+# The source trunks pass just beside R_deg, to keep its stubs short
+trunk SP -4 1.0
+trunk SN 4 1.0
+trunk DP -17 1.0
+trunk DN 17 1.0
 trunk RFP -21 1.0
 trunk RFN 21 1.0
 trunk LOP_I -24 1.0
@@ -542,12 +543,16 @@ trunk CLAMP 10.8 1.0
 trunk CLAMP_B -10.8 1.0
 
 # Tails, then the gm pair with R_deg between them on the axis, then the quad
-# The tails' short gates take contacts at both ends, so their sources reach VSS on an m2 track
-set row_tail [draw_row 0 [pattern_units ABBA $tail] over {SP SN VSS} {VBT} {VBT} {}]
+# The tails' short gates take contacts at both ends, so their sources reach VSS on an m2 track.
+# In both rows a strip keeps m1 only in the band of its own track, and the tracks are narrow, so
+# that no drain or VSS metal runs beside a gm source. VSS takes the middle of the tails' source
+# strips and each gm source half of its strips, to keep the source current's run in local
+# interconnect short and the same on both sides.
+set row_tail [draw_row 0 [with_contacts [pattern_units ABBA $tail] {SP -25 VSS 40 SN +25}] over {SP VSS SN} {VBT} {VBT} {} 0.8 2.5]
 set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
 set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg bbox] 1] + 1.5}]
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
-    [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
+    [with_contacts [pattern_units ABBAABBA $gm] {DP -25 SN -50 SP +50 DN +25}] over {DP SN SP DN} {RFP RFN} {RFP RFN} {} 0.8 1.5]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
     [with_contacts [pattern_units XABCDDCBAX $quad] {IFP -25 IFN +25 DP 50 DN 50}] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
 tap_ring p [ring_of $row_tail] {s w e}
