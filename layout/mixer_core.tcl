@@ -141,6 +141,7 @@ proc device_cell {kind params} {
     save $out_dir/devices/$name
     set m1 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal1 viali}]]
     set info [dict create name $name bbox $bbox m1 $m1 \
+        li [merge_rects [mag_rects $out_dir/devices/$name.mag {locali ndiffc pdiffc}]] \
         m3 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal3}]] \
         m4 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal4 via3}]]]
     dict set device_cells $name $info
@@ -172,6 +173,13 @@ proc mos_unit {kind w l nf topc botc {contacts {}}} {
             lappend top $r
         } else {
             lappend bottom $r
+        }
+    }
+    # With no contact coverage the strips are local interconnect only, contacted by the row
+    dict set info self_contact [expr {[llength $strips] == 0}]
+    if {[dict get $info self_contact]} {
+        foreach r [dict get $info li] {
+            if {[lindex $r 3] - [lindex $r 1] > 0.6} { lappend strips $r }
         }
     }
     dict set info strips [lsort -real -index 0 $strips]
@@ -253,6 +261,7 @@ proc tap_ring {kind box wide} {
 # tracks above (and below, where the fingers alternate their gate contacts).
 # A source net named in ground_source runs straight down to the ring on m1.
 # With band_depth set, the tracks keep to that depth below the top of the strips.
+# A net listed more than once in sd_order gets a track in each of those bands.
 proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3} {band_depth 0} {contacts {}}} {
     set placed {}
     set width 0
@@ -328,24 +337,32 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
                 lappend grounded [list [expr {$sx1 + $ox}] [expr {$sx2 + $ox}] $sb]
                 continue
             }
-            set k [lsearch $sd_order $net]
-            if {$k < 0} { error "net $net has no track in this row" }
-            set ty [lindex $track_y $k]
-            if {$mode eq "over"} {
-                rect m1 [expr {$sx - 0.145}] [expr {$ty - $th/2}] [expr {$sx + 0.145}] [expr {$ty + $th/2}]
-                rect via1 [expr {$sx - 0.13}] [expr {$ty - $th/2 + 0.03}] [expr {$sx + 0.13}] [expr {$ty + $th/2 - 0.03}]
-            } else {
-                rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
-                via1 $sx $ty 0.26 0.26
+            set ks [lsearch -all $sd_order $net]
+            if {[llength $ks] == 0} { error "net $net has no track in this row" }
+            foreach k $ks {
+                set ty [lindex $track_y $k]
+                if {$mode eq "over"} {
+                    rect m1 [expr {$sx - 0.145}] [expr {$ty - $th/2}] [expr {$sx + 0.145}] [expr {$ty + $th/2}]
+                    rect via1 [expr {$sx - 0.13}] [expr {$ty - $th/2 + 0.03}] [expr {$sx + 0.13}] [expr {$ty + $th/2 - 0.03}]
+                    if {[dict get $info self_contact]} {
+                        # On the strip's own edges, which may lie on the 5 nm grid
+                        set cx1 [expr {round(($sx1 + $ox) * 200.0) / 200.0}]
+                        set cx2 [expr {round(($sx2 + $ox) * 200.0) / 200.0}]
+                        box values ${cx1}um [snap_um [expr {$ty - $th/2 + 0.06}]]um ${cx2}um [snap_um [expr {$ty + $th/2 - 0.06}]]um
+                        paint viali
+                    }
+                } else {
+                    rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
+                    via1 $sx $ty 0.26 0.26
+                }
             }
             dict lappend span $net $sx
         }
     }
-    foreach net $sd_order {
+    foreach net $sd_order ty $track_y {
         if {![dict exists $span $net]} continue
         set xs [dict get $span $net]
-        set k [lsearch $sd_order $net]
-        track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [lindex $track_y $k] $th
+        track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty $th
     }
 
     # Gate straps and tracks
@@ -423,8 +440,8 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
         }
     }
     # VSS on an m2 track over the row reaches the ring's wide m1 straps at both ends
-    set k [lsearch $sd_order VSS]
-    if {$mode eq "over" && $k >= 0} {
+    foreach k [lsearch -all $sd_order VSS] {
+        if {$mode ne "over"} break
         set ty [lindex $track_y $k]
         rect m2 [expr {$ring_x1 - 2.0}] [expr {$ty - $th/2}] [expr {$ring_x2 + 2.0}] [expr {$ty + $th/2}]
         via1 [expr {$ring_x1 - 1.2}] $ty 0.26 [expr {$th - 0.1}]
@@ -447,6 +464,7 @@ proc pattern_units {pattern devices} {
 # Contact coverage by net: a strip keeps its m1 only near its own track, so a track crosses little
 # metal of other nets.  The generator's drains are the outer strips; "+" keeps the bottom part of
 # a strip, "-" the top part and a bare number the middle (as a percentage of the finger).
+# With 0 a strip has no m1 of its own and is contacted under each of its net's tracks.
 proc with_contacts {units coverage} {
     set out {}
     foreach unit $units {
@@ -544,15 +562,15 @@ trunk CLAMP_B -10.8 1.0
 
 # Tails, then the gm pair with R_deg between them on the axis, then the quad
 # The tails' short gates take contacts at both ends, so their sources reach VSS on an m2 track.
-# In both rows a strip keeps m1 only in the band of its own track, and the tracks are narrow, so
-# that no drain or VSS metal runs beside a gm source. VSS takes the middle of the tails' source
-# strips and each gm source half of its strips, to keep the source current's run in local
-# interconnect short and the same on both sides.
-set row_tail [draw_row 0 [with_contacts [pattern_units ABBA $tail] {SP -25 VSS 40 SN +25}] over {SP VSS SN} {VBT} {VBT} {} 0.8 2.5]
+# In the tail and gm rows a strip has m1 only under its own narrow tracks, so that no drain or
+# VSS metal runs beside a gm source. Each net has two tracks about half a finger apart, because a
+# strip contacted in one band carries its current up to 7 um in local interconnect (about 17 mV
+# on a gm drain). The bands of one side mirror those of the other, so both see the same.
+set row_tail [draw_row 0 [with_contacts [pattern_units ABBA $tail] {SP 0 VSS 0 SN 0}] over {SP VSS SN SP VSS SN} {VBT} {VBT} {} 0.8 1.2]
 set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
 set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg bbox] 1] + 1.5}]
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
-    [with_contacts [pattern_units ABBAABBA $gm] {DP -25 SN -50 SP +50 DN +25}] over {DP SN SP DN} {RFP RFN} {RFP RFN} {} 0.8 1.5]
+    [with_contacts [pattern_units ABBAABBA $gm] {DP 0 SP 0 DN 0 SN 0}] over {DP SP SN DN DP SP SN DN} {RFP RFN} {RFP RFN} {} 0.8 0.8]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
     [with_contacts [pattern_units XABCDDCBAX $quad] {IFP -25 IFN +25 DP 50 DN 50}] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
 tap_ring p [ring_of $row_tail] {s w e}
