@@ -227,6 +227,58 @@ ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of a
   and its VBL unit are now twice as wide (0.614 V there, 0.642 V at worst over the corners).
 - **Magic's per-finger netlist made a wake run 3.5 times slower** (10 min 46 s at ss_hot against 3 min
   3 s merged). The benches use the merged netlist through the `extracted` key.
+- **The gm sources carried 168 fF of wiring each, half of it to VSS.** Every strip of the tail and
+  gm rows had m1 over its whole finger, so each tail drain ran beside VSS metal and each gm source
+  beside drain metal at every finger, and every m2 track over a row crossed the m1 of every strip.
+  The tracks were also wide (about 3 um over the tails). In both rows a strip now has no m1 of its
+  own. The row script contacts it through an mcon under each track of its net, and each net has two
+  narrow tracks (0.5 um over the gm pair, 0.6 um over the tails) about half a finger apart. The
+  bands of one side mirror those of the other. We first tried the quad's scheme, one band per net
+  through the generator's contact coverage, and got within 4 fF of the same sums. But then a
+  gm drain strip carries its current up to 7 um in local interconnect, which we estimate at 17 mV
+  on average at 2 mA (12.8 ohm/sq, 0.17 um wide). Magic extracts no resistance, so the benches
+  would not see it. The source trunks now pass just beside R_deg, and the source and drain trunks
+  are 1 um wide.
+
+  The sums below add the C elements of build/merged/mixer_core.spice by net (`make extract`), on
+  exp1 at commit 88e5193 and after the change at commit a1cb8bc.
+
+  | Wiring capacitance (fF) | Before | After |
+  |---|---|---|
+  | SP and SN, total | 168.4 and 159.3 | 79.2 and 72.1 |
+  | SP to VSS | 84.9 | 37.2 |
+  | SP to DP | 42.2 | 19.3 |
+  | SP to SN | 17.2 | 7.3 |
+  | SP to VBT | 11.2 | 9.3 |
+  | DP and DN, total | 92.5 and 90.7 | 55.8 and 53.7 |
+  | DP to DN | 15.0 | 7.6 |
+  | DP to IFP | 8.1 | 8.1 |
+  | IFP and IFN, total | 78.6 and 79.4 | 78.6 and 79.4 |
+
+  What is left is mostly the generator's local interconnect. One generated gm or tail device
+  extracted alone by Magic, with no m1 on its strips, has 0.61 fF between the two strips of each
+  finger. That makes about 25 fF from a tail drain to VSS over 40 fingers and 15 fF from a gm source
+  to its drain over 24. SN sits below SP because the outer units of each row are side A, whose tracks
+  span the whole row.
+
+  The figures below come from the extracted core with the limiter and bias block from their
+  schematics, all with `--samples 0`: twotone from `signoff sim crossings/crossings.toml twotone`
+  at the two crossings and from `signoff sim signoff/erdgilbertmixer.toml twotone` at tt, the gain
+  from the conversion bench and the margin from cmfb_loop, both on signoff/erdgilbertmixer.toml.
+
+  | Figure | Corner | 88e5193 | a1cb8bc |
+  |---|---|---|---|
+  | Two-tone IIP3 (dBm) | ss_cold_rlow | -0.83 | -0.67 |
+  | Two-tone IIP3 (dBm) | ss_hot_rlow | -0.26 | -0.25 |
+  | Two-tone IIP3 (dBm) | tt | 0.63 | 0.76 |
+  | Conversion gain (dB) | ff_hot_lowv | 7.37 | 7.46 |
+  | CMFB phase margin (deg) | ss_hot | 70.5 | 70.7 |
+
+  The IIP3 at both crossings still misses the 0 dBm we aim for. At ss_hot_rlow the wiring on the
+  sources was not what held it down.
+- **The first contacts painted by the row script failed Magic's DRC** (mcon.1, a 10 nm sliver). The
+  tails' strips lie on the 5 nm grid and the script snaps to 10 nm, so the mcon did not sit exactly
+  on the local interconnect. The mcon is now painted on the strip's own edges.
 
 ## Real-number model
 
