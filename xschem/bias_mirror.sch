@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 20 0 1 {name=l52 lab=XT}
 C {lab_pin.sym} 380 50 0 0 {name=l53 lab=VBT}
 C {lab_pin.sym} 420 80 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 420 50 0 1 {name=l55 lab=VSS}
-T {VLOCM diode: a quad device at five times the switches' density at the LO crossing. Its extra Vov} 560 -300 0 0 0.2 0.2 {}
+T {VLOCM diode: a quad device at about seven times the switches' density at the LO crossing. Its extra Vov} 560 -300 0 0 0.2 0.2 {}
 T {lifts the quad sources, and grows when hot or slow as the gm devices' Vdsat does} 560 -285 0 0 0.2 0.2 {}
 T {200 uA, four units, so VLOCM charges the limiter coupling caps well before LO_EN} 560 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M13 L=0.15 W=1.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}

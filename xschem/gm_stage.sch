@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {RF transconductor: differential pair, one R_deg between the sources, a tail sink on each source} -260 -260 0 0 0.3 0.3 {}
-T {W=180 in 20 fingers: 11 uA/um at 2 mA, moderate inversion; wide for a low Vdsat at the current peak} -260 -200 0 0 0.2 0.2 {}
-T {L=0.15: fT well above 2.45 GHz, the drain sees the quad's low source impedance} -260 -180 0 0 0.2 0.2 {}
+T {W=240 in 24 fingers: 8 uA/um at 2 mA, moderate inversion; wide for a low Vdsat at the current peak} -260 -200 0 0 0.2 0.2 {}
+T {L=0.18: twice the output resistance of L=0.15 at the same gm, which the IF port sees while its switch is in triode} -260 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.18 W=240 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RFP}
