@@ -72,9 +72,9 @@ with the core extracted and the limiter and bias block from their schematics.
 | Attempt | Commit | Change | lo_amplitude_v at the worst points | Limiter current at tt |
 |---|---|---|---|---|
 | 0 | 2d72c8f | none, 20 fF on each quad-gate line | 0.598 V ff_hot_lowv, 0.614 V ff_hot_low, 0.642 V ss_hot | 2.193 mA |
-| 1 | 9ce6d87 | wiring estimated in lo_wiring | 0.579 V ff_hot_lowv, 0.593 V ff_hot_low, 0.623 V ss_hot and ss_hot_rlow | 2.195 mA |
-| 2 | 4ab946c | pair W=60 L=0.18, enable switch W=80, dump pair W=4, input MIMs 30 um, loads L=1.7, 60 tail units | 0.693 V ss_hot, 0.713 V ss_hot_rlow, 0.730 V ff_hot_lowv | 2.530 mA |
-| 3 | d9f5d25 | inputs biased from taps across their own loads, input MIMs 32 um, 56 tail units | 0.693 V ss_hot_rlow, 0.695 V ss_hot, 0.716 V ff_hot_lowv | 2.512 mA |
+| 1 | 04655a7 | wiring estimated in lo_wiring | 0.579 V ff_hot_lowv, 0.593 V ff_hot_low, 0.623 V ss_hot and ss_hot_rlow | 2.195 mA |
+| 2 | 2a15ba3 | pair W=60 L=0.18, enable switch W=80, dump pair W=4, input MIMs 30 um, loads L=1.7, 60 tail units | 0.693 V ss_hot, 0.713 V ss_hot_rlow, 0.730 V ff_hot_lowv | 2.530 mA |
+| 3 | 699f229 | inputs biased from taps across their own loads, input MIMs 32 um, 56 tail units | 0.693 V ss_hot_rlow, 0.695 V ss_hot, 0.716 V ff_hot_lowv | 2.512 mA |
 
 With attempt 3 the bench reads 0.790, 0.780, 0.695, 0.762 and 0.716 V at tt, ss_cold, ss_hot, ff_hot and
 ff_hot_lowv, and 0.745, 0.693 and 0.725 V at ss_cold_rlow, ss_hot_rlow and ff_hot_low. The limiter draws
@@ -83,7 +83,7 @@ ff_hot_lowv, and 0.745, 0.693 and 0.725 V at ss_cold_rlow, ss_hot_rlow and ff_ho
 
 - **0.579 V at ff_hot_lowv once the wiring was estimated.** At the hot corners the pair worked deep in
   triode at the output trough, and the tail in triode under it. In a copy of the bench deck with probes
-  on the limiter's nodes (commit 9ce6d87, ff_hot_lowv), the output common mode sat at 0.71 V against an
+  on the limiter's nodes (commit 04655a7, ff_hot_lowv), the output common mode sat at 0.71 V against an
   input common mode of 1.02 V, the output trough fell to 0.39 V while the gate crest reached 1.19 V, and
   the tail had 0.13 V across it. An .op of the same circuit with the LO at rest gave the tail a Vdsat of
   0.155 V, so it carried 2.07 mA (the bench's limiter_current_ma) of its nominal 2.7 mA. An AC run
@@ -95,7 +95,7 @@ ff_hot_lowv, and 0.745, 0.693 and 0.725 V at ss_cold_rlow, ss_hot_rlow and ff_ho
   pair steers the tail.
 - **The limiter moved with the quad's bias level.** With attempt 2 the pair's inputs sat on VLICM,
   which hangs 0.27 V below VLOCM on the LO replica. A copy of the bench deck with a 0.1 V source in
-  series with the limiter's VINCM (commit 4ab946c) read 0.617 V at ss_hot with VLICM 0.1 V higher,
+  series with the limiter's VINCM (commit 2a15ba3) read 0.617 V at ss_hot with VLICM 0.1 V higher,
   where the pair went deeper into triode, and 0.625 V at ff_hot with it 0.1 V lower, where the tail
   starved. VLICM also rises where the resistors are high (1.09 V at ss_hot against 1.04 V at tt),
   because the replica's source resistor is res_high_po, while the limiter's output common mode falls
@@ -105,7 +105,7 @@ ff_hot_lowv, and 0.745, 0.693 and 0.725 V at ss_cold_rlow, ss_hot_rlow and ff_ho
   current and add no supply current.
 
 With attempt 3 a move of VLOCM reaches the limiter only through the quad's gate capacitance. A copy of
-the bench deck with a 0.1 V source between VLOCM and the limiter's quad-gate resistors (commit d9f5d25)
+the bench deck with a 0.1 V source between VLOCM and the limiter's quad-gate resistors (commit 699f229)
 reads 0.680 V at worst with VLOCM 0.1 V higher (ss_hot) and 0.701 V with it 0.1 V lower (ss_hot_rlow).
 The same copy with probes gives these levels over 100 to 120 ns (averages, with the trough a minimum and
 the crest a maximum):
@@ -124,7 +124,7 @@ the crest a maximum):
 The pair still reaches triode at the output trough at the slow and fast corners with resistors high,
 and the tail sits near its Vdsat there, which is where the swing is lowest.
 
-Checks with attempt 3 (commit d9f5d25, extracted core):
+Checks with attempt 3 (commit 699f229, extracted core):
 
 | Bench | Corner | Figure |
 |---|---|---|
@@ -322,8 +322,8 @@ ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of a
   would not see it. The source trunks now pass just beside R_deg, and the source and drain trunks
   are 1 um wide.
 
-  The sums below add the C elements of build/merged/mixer_core.spice by net (`make extract`), on
-  exp1 at commit 88e5193 and after the change at commit a1cb8bc.
+  The sums below add the C elements of build/merged/mixer_core.spice by net (`make extract`), at
+  commit dc08c1f and after the change at commit d5d4a08.
 
   | Wiring capacitance (fF) | Before | After |
   |---|---|---|
@@ -348,7 +348,7 @@ ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of a
   at the two crossings and from `signoff sim signoff/erdgilbertmixer.toml twotone` at tt, the gain
   from the conversion bench and the margin from cmfb_loop, both on signoff/erdgilbertmixer.toml.
 
-  | Figure | Corner | 88e5193 | a1cb8bc |
+  | Figure | Corner | dc08c1f | d5d4a08 |
   |---|---|---|---|
   | Two-tone IIP3 (dBm) | ss_cold_rlow | -0.83 | -0.67 |
   | Two-tone IIP3 (dBm) | ss_hot_rlow | -0.26 | -0.25 |
