@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work, by reading the requirements and the plan only, and fixed
 where a case failed. A second reading added N1, and a reading of the first circuit's netlists and
-waveforms added R10 to R16. Each row gives the failing case, its severity, the fix or the reason for
-none, and the run that covers it. Figures are from ``signoff run signoff/erdgilbertmixer.toml`` at
-commit 63e0344 (the circuit of commit a11cb53), with the Gilbert core extracted from its layout and the limiter and bias block from
-their schematics, unless the row says otherwise.
+waveforms added R10 to R16. A third reading, of the drawn core at points of the specification's
+ranges that the four first corners missed and of the plan for the whole macro, added R17 to R24. Each
+row gives the failing case, its severity, the fix or the reason for none, and the run that covers it.
+In rows R1 to R16 and N1 the figures are from ``signoff run signoff/erdgilbertmixer.toml`` at commit
+63e0344 (the circuit of commit a11cb53), and in rows R17 to R24 from the same command at commit
+92a943e, at five corners. The Gilbert core is extracted from its layout and the limiter and bias
+block are simulated from their schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +144,60 @@ their schematics, unless the row says otherwise.
        comparison.
      - Start-state test in Icarus, all 512 register states with PD held low: every one is awake for
        good by edge 12 (row sequencer_start_states).
+   * - R17
+     - The four first corners missed the least gain. At ff, 1.71 V, 105 C with resistors and
+       capacitors high the extracted core read 5.47 dB (at least 6) and 0.598 V of LO (own row, at
+       least 0.6).
+     - High
+     - Fifth locked corner ff_hot_lowv in every configuration. gm devices W=240 L=0.18, the quad-gate
+       lift from a narrow replica, and a limiter that biases its inputs from its own loads.
+     - At ff_hot_lowv: conversion 7.68 dB, whole-circuit final gain 7.67 dB, model gain 7.65 dB, LO
+       0.728 V. Every row holds at the five corners.
+   * - R18
+     - The core's own IF port takes the gain: R_own 1.39 kohm a side at tt and 704 ohm at ff_hot_lowv,
+       half of it lost to DP and DN commutated while the quad is in triode.
+     - High
+     - Longer gm devices for their output resistance, and VLOCM from the extra Vov of a narrow quad
+       replica, which follows temperature instead of the resistor corner. Seven attempts are in
+       doc/design_notes.md (Gain at the IF port).
+     - model prints R_own and C_own at every corner. R_own reads 945 ohm at ff_hot_lowv and 1.09 to
+       1.49 kohm at the other corners (README).
+   * - R19
+     - The first gain formula counted the IF load twice, and put 6.14 dB where 5.47 dB was measured.
+     - Medium
+     - Gc = (4/pi) Gm_eta abs(R_P parallel C_P). R_own and C_own are R_P and C_P with the load taken out.
+     - model prints composed_gain_db beside the transistors' gain: 0.017 to 0.036 dB apart over the
+       corners. tests/model_fit.test holds known answers for the load's removal.
+   * - R20
+     - Listing the drawn analog level alone strands the benches that instantiate the leaves.
+     - Medium
+     - The leaves stay listed with their layouts, and mixer_analog is listed beside them once drawn.
+     - Not built yet: mixer_analog is not drawn, and the configurations list the leaves as before.
+   * - R21
+     - The macro's configuration as first planned is refused, and a gain row on its flat extraction
+       costs about 11 minutes a corner.
+     - Medium
+     - Area and a short power-down run on the macro's extraction. Gain and wake stay on mixer_analog.
+     - Not built yet: the macro is not drawn.
+   * - R22
+     - The routed sequencer can't be placed and checked as the flow stands (licon.8a on the flow's
+       cell copies, no fixed pins, no final netlist in build/).
+     - Medium
+     - A make target runs the flow with IO constraints, the block is read as DEF with the kit's cells,
+       and LVS runs against the flow's final netlist.
+     - Not built yet: the sequencer is not placed in a drawn macro.
+   * - R23
+     - Closing ff_hot_lowv on a schematic limiter leaves no room for the limiter's extraction, which
+       sits on the same nets.
+     - High
+     - Aims with margin before the limiter is drawn: at least 7 dB, 0 dBm and 0.65 V of LO at every
+       corner and crossing, with the limiter's output wiring and MIM bottom plates estimated in
+       lo_wiring (spice/mixer_analog.spice).
+     - Gain at least 7.54 dB and LO at least 0.700 V at the five corners, and at least 8.37 dB and 0.689 V at the three crossings (``make crossings``). The intercept at
+       ss_cold_rlow (-0.64 dBm) misses the aim and stands under headroom in signoff/pending.
+   * - R24
+     - CI time more than doubled, and CI may get two cores.
+     - Medium
+     - Budget of 150 CPU-minutes for the whole of ``.ci/run``, which prints its wall and CPU time.
+       The slowest benches are shortened first, never rows or corners.
+     - The macro's whole sign-off took 66 CPU-minutes (``/usr/bin/time``, ``-j 6``). @CITIME@

@@ -18,12 +18,13 @@ wake-up on a 40 MHz clock.
   PD, CLK ─► wake_sequencer ─► BIAS_EN, LO_EN, IF_EN, READY
 ```
 
-The bias block sets the RF and LO common modes from replicas of the gm and quad devices at their own
-current densities, stacked on resistor levels, and holds the tail reference at the tails' own drain
-voltage through a gm replica. Every node of the stack then follows its devices across corners. The CMFB
-loop steers only about 30 % of each load, so it needs little gain and settles during the wake clamp.
-The limiter's tail is steered into both loads while LO_EN is low, so the quad gates' common mode does not
-move when the LO starts.
+The bias block sets the RF and LO common modes from replicas of the gm and quad devices, and holds the
+tail reference at the tails' own drain voltage through a gm replica. The quad gates sit on a narrow quad
+replica, whose extra Vov lifts the gm drains by about what the gm devices' Vdsat needs, so the lift
+rises when hot or slow and does not follow the resistor corner. The CMFB loop steers only about 30 % of
+each load, so it needs little gain and settles during the wake clamp. The limiter biases its inputs from
+taps across its own loads, and its tail is steered into both loads while LO_EN is low, so the quad
+gates' common mode does not move when the LO starts.
 
 ## Results
 
@@ -35,24 +36,23 @@ limiter, the bias block and the enable inverters stay schematic.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
-The extracted figures are from `signoff run signoff/erdgilbertmixer.toml` at commit 63e0344, the
-command that `.ci/run` calls. The circuit is the one of commit a11cb53, whose run gave the same figures.
-Beside them in brackets are the schematic figures, from
-`signoff sim signoff/erdgilbertmixer.toml BENCH --schematic` at a11cb53 (twotone at tt and ss_hot only).
+The figures are from `signoff run signoff/erdgilbertmixer.toml` at commit 92a943e, the command that
+`.ci/run` calls, with the core extracted and the limiter and bias block from their schematics.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Conversion gain, gate to IF (dB) | 9.24 (9.59) | 9.19 (9.55) | 7.21 (7.69) | 8.23 (8.75) | at least 6 |
-| Conversion gain, 10 mismatch samples at tt (dB) | 8.99 to 9.53 | | | | at least 6 |
-| Active power (mW) | 12.11 (12.06) | | | | at most 15 |
-| Two-tone IIP3 (dBm) | 1.41 (1.97) | 0.94 | 0.43 (0.62) | 1.51 | at least -3 |
-| CMFB phase margin (deg) | 72.2 (78.8) | 67.5 (73.2) | 68.2 (74.0) | 70.8 (76.8) | at least 55 |
-| CMFB phase margin, 20 mismatch samples at tt (deg) | 65.8 to 77.4 | | | | at least 55 |
-| Gain 500 ns after PD release, distance from final (dB) | 0.005 | 0.004 | 0.007 | 0.001 | at most 1 |
-| Final gain, whole circuit with sequencer (dB) | 9.24 | 9.19 | 7.18 | 8.23 | at least 6 |
-| Power-down supply current (uA) | 0.0012 | 0.0006 | 0.0067 | 0.025 | at most 2 |
-| LO at the quad gates, peak differential (V) | 0.762 (0.837) | 0.766 (0.826) | 0.642 (0.693) | 0.653 (0.716) | at least 0.6 (own row) |
-| DSB noise figure, .noise estimate with the quad frozen (dB) | 14.2 | | | | stretch, at most 12 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv | Limit |
+|---|---|---|---|---|---|---|
+| Conversion gain, gate to IF (dB) | 9.94 | 9.53 | 7.54 | 9.76 | 7.68 | at least 6 |
+| Conversion gain, 10 mismatch samples at tt (dB) | 9.90 to 10.21 | | | | | at least 6 |
+| Active power (mW) | 12.63 | | | | | at most 15 |
+| Two-tone IIP3 (dBm) | 1.08 | 1.41 | 1.10 | 0.55 | 0.93 | at least -3 |
+| CMFB phase margin (deg) | 75.6 | 76.1 | 70.7 | 71.0 | 72.0 | at least 55 |
+| CMFB phase margin, 20 mismatch samples at tt (deg) | 71.2 to 78.4 | | | | | at least 55 |
+| Gain 500 ns after PD release, distance from final (dB) | 0.0001 | 0.0002 | 0.0021 | 0.0001 | 0.0033 | at most 1 |
+| Final gain, whole circuit with sequencer (dB) | 9.94 | 9.53 | 7.53 | 9.77 | 7.67 | at least 6 |
+| Power-down supply current (uA) | 0.0013 | 0.0009 | 0.0077 | 0.026 | 0.023 | at most 2 |
+| LO at the quad gates, peak differential (V) | 0.795 | 0.791 | 0.700 | 0.763 | 0.728 | at least 0.6 (own row) |
+| Least quad-gate common mode after LO_EN (V) | 1.192 | 1.164 | 1.184 | 1.185 | 1.162 | at least 1.1 (own row) |
+| DSB noise figure, .noise estimate with the quad frozen (dB) | 13.9 | | | | | stretch, at most 12 |
 
 The IIP3 is read at -19 and -13 dBm tones and then up toward the level where the tones sit 10 dB below
 the intercept. The figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm
@@ -71,30 +71,35 @@ runs of the extracted core, then compares the model in Icarus with a whole-circu
 
 | Parameter | Read from | tt |
 |---|---|---|
-| GM_ETA | IF short-circuit current at 250 MHz over the gate amplitude, times pi/2, limiter's own LO | 4.899 mS |
-| R_P, C_P | a 250 MHz current into the IF port while the quad switches, IF load on | 582.1 ohm, 830.4 fF |
-| R_CLAMP | the conductance that the closed clamp adds to the port, LO frozen | 260.9 ohm |
-| A3 | the worse IM3 product of the core's two-tone run at -19 dBm | 2.422 /V^2 |
-| V_CLIP | the model's intercept at -13 dBm put on the core's | 271.6 mV |
+| GM_ETA | IF short-circuit current at 250 MHz over the gate amplitude, times pi/2, limiter's own LO | 5.196 mS |
+| R_P, C_P | a 250 MHz current into the IF port while the quad switches, IF load on | 599.0 ohm, 827.7 fF |
+| R_CLAMP | the conductance that the closed clamp adds to the port, LO frozen | 261.2 ohm |
+| A3 | the worse IM3 product of the core's two-tone run at -19 dBm | 2.709 /V^2 |
+| V_CLIP | the model's intercept at -13 dBm put on the core's | 350.8 mV |
 | TAU_LO | the LO's settling after LO_EN in the wake bench (fixed) | 5 ns |
 
 The bench also prints the core's own IF port, R_own and C_own, which are R_P and C_P with the IF load
-(1 kohm and 0.5 pF a side) taken out. At tt they read 1392.7 ohm and 330.4 fF (model bench at commit
-cad8293, extracted core). The gain composed from the parameters, (4/pi) GM_ETA |R_P || C_P| at 250 MHz,
-is printed as composed_gain_db beside the model's own Icarus reading. At tt it reads 9.2225 dB against
-9.2163 dB, and the 0.006 dB between them is the cubic term at the -30 dBm test tone.
+(1 kohm and 0.5 pF a side) taken out, and the gain composed from the parameters,
+Gc = (4/pi) GM_ETA |R_P parallel C_P| at 250 MHz. The table shows where the gain goes at each corner.
+The load alone would give the port 786 ohm at 250 MHz, and the core's own port pulls it down to 410 to
+473 ohm. Figures from the same sign-off run:
 
-The model bench at every corner, from the same sign-off run (transistor figures beside the model's, in
-brackets):
-
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv |
 |---|---|---|---|---|---|
-| Gain, model (transistors) (dB) | 9.22 (9.24) | 9.17 (9.19) | 7.23 (7.21) | 8.22 (8.23) | at least 6 (own row) |
-| Gain error (dB) | 0.022 | 0.020 | 0.024 | 0.011 | at most 0.5 |
-| IIP3 at -19 and -13 dBm tones, model (transistors) (dBm) | 1.40 (1.41) | 0.92 (0.94) | 0.42 (0.43) | 1.50 (1.51) | |
+| GM_ETA (mS) | 5.196 | 5.022 | 4.417 | 5.324 | 4.632 |
+| R_P (ohm) | 599.0 | 595.6 | 520.8 | 551.3 | 486.0 |
+| C_P (fF) | 827.7 | 844.5 | 868.5 | 804.4 | 836.7 |
+| R_own (ohm) | 1494 | 1473 | 1087 | 1229 | 945 |
+| C_own (fF) | 327.7 | 344.5 | 368.5 | 304.4 | 336.7 |
+| Composed gain (dB) | 9.90 | 9.51 | 7.56 | 9.73 | 7.66 |
+| Gain, model (transistors) (dB) | 9.89 (9.94) | 9.50 (9.53) | 7.55 (7.54) | 9.72 (9.76) | 7.65 (7.68) |
+| Gain error (dB) | 0.043 | 0.025 | 0.011 | 0.038 | 0.024 |
+| IIP3 at -19 and -13 dBm tones, model (transistors) (dBm) | 1.07 (1.08) | 1.40 (1.41) | 1.09 (1.10) | 0.54 (0.55) | 0.92 (0.93) |
 
-The IIP3 here is the lower of the two readings. At ff_hot the transistors' intercept rises from 1.51 dBm
-at -19 dBm to 1.97 dBm at -13 dBm, which a compressive clip can't follow. doc/design_notes.md has every
+The composed gain sits above the model's Icarus reading by 0.006 to 0.008 dB, which is the cubic term at
+the -30 dBm test tone, and the model's gain error is the distance from the whole-circuit transient.
+The IIP3 here is the lower of the two readings. At ff_hot the transistors' intercept rises from 0.55 dBm
+at -19 dBm to 1.07 dBm at -13 dBm, which a compressive clip can't follow. doc/design_notes.md has every
 parameter at every corner, and doc/sweeps.md the model's blocker and close two-tone sweeps.
 
 ## Sequencer
@@ -117,7 +122,7 @@ Each is a patch that signoff applies to a copy, and each must fail its row.
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/miller_cap_slip.patch | Miller caps drawn 3 x 3 um instead of 7 x 7, schematic and layout | cmfb_phase_margin |
-| tests/faults/tail_reference_slip.patch | tail reference device in bias_mirror a quarter of its width | model_gain (model gain -5.97 to -5.25 dB) |
+| tests/faults/tail_reference_slip.patch | tail reference device in bias_mirror a quarter of its width | model_gain (model gain -6.04 to -4.77 dB) |
 | tests/faults/lo_enable_late.patch | LO_EN on a count-greater comparison, one edge late | sequencer_bench (9 failed checks) |
 | tests/faults/quad_gates_exchanged.patch | two quad gates exchanged in the layout | LVS of signoff/mixer_core.toml |
 

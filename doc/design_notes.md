@@ -281,12 +281,78 @@ saturation, but the intercept at tt fell because the quad works deeper in triode
 The conducting switch sits 154 to 220 mV below Vdsat there, which the plan allows while its gm device
 stays saturated. The lowest gain on the schematic is at the fast, hot, low-supply crossing (7.04 dB with attempt 8).
 
-Attempt 9 is the circuit as it stands. With the core extracted, IIP3 reads 0.43 dBm at ss_hot and
+Attempt 9 was the circuit of commit 6cde875. With the core extracted, IIP3 reads 0.43 dBm at ss_hot and
 at least 0.94 dBm at the other corners, but -0.44 dBm at ss_cold_rlow, and the gain reads 6.57 dB at
 ff_hot_low (doc/crossings.md). Both meet the specification's rows and miss what we aim for (0 dBm and
 6.7 dB), so the item stays in signoff/pending. The quad-gate lift trades one against the other: at
 ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of about 0.03, 0.1 and
 0.16 V, while the gm margin at ss_hot_rlow went negative below about 0.16 V.
+
+## Gain at the IF port
+
+The fifth corner, ff_hot_lowv (ff, 1.71 V, 105 C, resistors and capacitors high), read 5.47 dB of gain
+with the core extracted at commit 6cde875. The model bench splits the gain into Gm_eta and the IF port a
+side, Gc = (4/pi) Gm_eta |R_P parallel C_P|, and with the 1 kohm and 0.5 pF of the IF load taken out of
+R_P and C_P we get the core's own port, R_own and C_own. At ff_hot_lowv R_own was 704 ohm against
+1.39 kohm at tt. Two things set it.
+
+- **The gm devices' output resistance.** At L=0.15 a gm device has 364 ohm of ro at 2 mA with 0.33 V
+  across it at ff_hot_lowv (gm/gds of 8), and 776 ohm at L=0.18 with the same W and gm. These are DC
+  runs of one device at that corner with its source at 0.22 V. While the conducting switch is in
+  triode at the IF trough it does not cascode the gm device, so the IF port sees this ro. L=0.25 at a
+  width for the same gm gave no more gain, because its drain and gate capacitance grow faster.
+- **The quad in triode at the LO crest.** The conducting switch stays saturated only while
+  VLOCM + A - Vth < V(IF), with A the LO amplitude a side. VLOCM came from drops on R2 and R5 of the
+  bias block, and those rise 14 % at the resistor-high corners. So ff_hot_lowv had the highest VLOCM
+  (1.395 V against 1.359 V at tt) where its devices needed the least, and the quad's drains dragged DP
+  and DN along with the IF nodes. Then the capacitance of DP and DN is commutated between the IF sides
+  at twice the LO, which is the half of the loss that the frozen-LO port does not show. 50 fF more on
+  each of DP and DN cost 0.37 dB of gain at tt and at ff_hot_lowv, against 0.10 to 0.16 dB for 50 fF
+  on each IF node (schematic conversion runs).
+
+The needed lift follows temperature, not the resistor corner. Sweeping R5 over four values and reading
+`make headroom` at every corner and crossing, the quad gates need 0.18 V above the old replica level at
+the cold points, 0.22 V at tt and 0.28 to 0.32 V at the hot ones for the gm devices to stay saturated
+at -13 dBm tones, which is close to proportional to absolute temperature. R5 gave 0.26 to 0.39 V,
+following the resistor corner instead. VLOCM now sits on a narrow quad replica (W=1.8 at 200 uA, about
+seven times the switches' density at the LO crossing), whose extra Vov rises when hot or slow as the gm
+devices' Vdsat does, and R5 is gone. The gm sources' level had the same fault: R1 put them at 0.14 to
+0.24 V over the points, leaving the tails 15 mV at ss_hot_rlow and 80 mV at ff_hot_lowv. The VRFCM
+diode is now narrower than a gm replica (W=2 against 6), and its extra Vov gives about 0.08 V of the
+level, so R1 is half as long.
+
+Each attempt below ran the model bench at ff_hot_lowv and ss_cold and the twotone bench at ss_cold, on
+the extracted core with the limiter and bias block from their schematics, in scratch copies of the
+commit named (`signoff sim signoff/erdgilbertmixer.toml model|twotone --corner C --samples 0`).
+Gm_eta, R_own and C_own are at ff_hot_lowv.
+
+| Attempt | Change | Gm_eta (mS) | R_own (ohm) | C_own (fF) | Gain ff_hot_lowv (dB) | Gain ss_cold (dB) | IIP3 ss_cold (dBm) |
+|---|---|---|---|---|---|---|---|
+| 0 | the circuit of 6cde875 (at 253f7a8) | 4.07 | 704 | 337 | 5.47 | 9.19 | 0.94 |
+| 1 | gm devices L=0.18 | 4.39 | 799 | 340 | 6.61 | 9.43 | 0.73 |
+| 2 | gm devices W=260 L=0.25 | 4.45 | 739 | 348 | 6.43 | 9.24 | 0.86 |
+| 3 | 1, quad L=0.18 | 4.33 | 1120 | 341 | 7.53 | 9.49 | 0.51 |
+| 4 | 1, VLOCM 0.07 V lower (R5 L=3) | 4.36 | 958 | 319 | 7.23 | 9.76 | 0.89 |
+| 5 | gm devices W=240 L=0.18, VLOCM on a narrow replica, half of R1 (bd39fa0) | 4.54 | 899 | 324 | 7.37 | 9.55 | 1.21 |
+| 6 | 5, quad L=0.18 | 4.50 | 1415 | 319 | 8.57 | 9.55 | 0.93 |
+| 7 | 5, with the larger LO and the gm rows' wiring cut (92a943e) | 4.63 | 945 | 337 | 7.68 | 9.53 | 1.41 |
+
+Attempt 3 lost the LO at ff_hot_lowv (0.563 V, schematic limiter bench) and gain at ss_hot (7.46 dB on
+the schematic), because the longer quad needs more gate drive. Attempt 4 left the gm devices 34 mV out
+of saturation at ss_hot_rlow at -13 dBm tones (`make headroom`). Attempt 6 read 6.93 dB at ss_hot and
+0.561 V of LO at ff_hot_lowv. Attempt 5 is the circuit we kept, and attempt 7 adds the limiter that
+holds 0.69 V of LO everywhere and the redrawn gm and tail rows.
+
+- **The intercept at ss_cold_rlow is set by the IF swing.** With attempt 7 the intercept is at least
+  0.55 dBm at the five corners, but the crossing ss_cold_rlow reads -0.64 dBm, with 11.11 dB of gain
+  against 7.68 dB at ff_hot_lowv. At tt and the cold points the output-referred intercept (IIP3 plus
+  gain) stays between 10.5 and 11.0 dBm, so there the input intercept falls as the gain rises. A
+  schematic run with R_deg lengthened from 0.52 to 0.8 um lowered the gain at ss_cold_rlow by 0.6 dB and
+  raised its intercept by 0.68 dB. The spread of 3.5 dB in gain comes from gm rising at cold and R_deg
+  falling with the resistor corner, and a gain that does not rise at cold (a tail current that falls
+  with temperature, for example) is the lever left. Capacitance on the gm sources also costs intercept
+  (170 fF each cost 0.4 dB at tt, schematic), because it lowers their common-mode impedance at twice the
+  RF, and the redrawn rows carry half of what they had.
 
 ## Drawn core
 
@@ -435,8 +501,8 @@ not the twotone bench's figure, which steps up toward the level 10 dB below the 
 CI may get two cores and has two hours, and we hold the whole of `.ci/run` to 150 CPU-minutes. `.ci/run`
 now prints its CPU time (user and system, children included) beside its wall time. The parts below were
 measured on the sources of commit 8f39e06 on this machine, each under `/usr/bin/time -v`, with two jobs
-for the sign-off runs (`signoff run CONFIG -j 2`). The circuit was being reworked on another branch at
-the time, so the absolute figures will move. What they record is each bench's share. The macro's run
+for the sign-off runs (`signoff run CONFIG -j 2`). The circuit changed after that commit, so the
+absolute figures have moved. What they record is each bench's share. The macro's run
 ended in SIGNOFF FAIL, with four rows missed at ff_hot_lowv, but every bench ran at every corner.
 
 | Part | Command | CPU (min) | Wall (min) |
