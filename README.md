@@ -91,6 +91,9 @@ The load alone would give the port 786 ohm at 250 MHz, and the core's own port p
 | C_P (fF) | 827.7 | 844.5 | 868.5 | 804.4 | 836.7 |
 | R_own (ohm) | 1494 | 1473 | 1087 | 1229 | 945 |
 | C_own (fF) | 327.7 | 344.5 | 368.5 | 304.4 | 336.7 |
+| R_CLAMP (ohm) | 261.2 | 612.6 | 470.3 | 192.5 | 257.4 |
+| A3 (1/V^2) | 2.709 | 2.384 | 2.358 | 3.076 | 2.678 |
+| V_CLIP (mV) | 350.8 (knee) | 266.7 | 258.6 | 329.2 (knee) | 263.7 |
 | Composed gain (dB) | 9.90 | 9.51 | 7.56 | 9.73 | 7.66 |
 | Gain, model (transistors) (dB) | 9.89 (9.94) | 9.50 (9.53) | 7.55 (7.54) | 9.72 (9.76) | 7.65 (7.68) |
 | Gain error (dB) | 0.043 | 0.025 | 0.011 | 0.038 | 0.024 |
@@ -98,9 +101,10 @@ The load alone would give the port 786 ohm at 250 MHz, and the core's own port p
 
 The composed gain sits above the model's Icarus reading by 0.006 to 0.008 dB, which is the cubic term at
 the -30 dBm test tone, and the model's gain error is the distance from the whole-circuit transient.
-The IIP3 here is the lower of the two readings. At ff_hot the transistors' intercept rises from 0.55 dBm
-at -19 dBm to 1.07 dBm at -13 dBm, which a compressive clip can't follow. doc/design_notes.md has every
-parameter at every corner, and doc/sweeps.md the model's blocker and close two-tone sweeps.
+The IIP3 here is the lower of the two readings. At ff_hot and tt the transistors' intercept rises with
+the tone level (from 0.55 dBm at -19 dBm to 1.07 dBm at -13 dBm at ff_hot), which a compressive clip
+can't follow, so V_CLIP stays at the knee of the cubic term there. doc/sweeps.md has the model's
+blocker and close two-tone sweeps.
 
 ## Sequencer
 

@@ -115,16 +115,16 @@ command and commit that made it, and each plot carries the run and commit in a c
 
 Conversion gain from the gate to the IF, with the RF at -30 dBm swept from 2.25 to 2.65 GHz so that the IF
 runs from 50 to 450 MHz (gain_curve bench, transistors, core extracted, tt). The gain falls with the pole
-at the IF (loads, IF wiring and the 0.25 pF load), and a single pole near 325 MHz fits the curve within
-0.05 dB at 250 MHz.
+at the IF (loads, IF wiring and the 0.25 pF load), and a single pole near 313 MHz fits the curve within
+0.05 dB from 50 to 450 MHz.
 
 ![Fundamental and IM3 against tone level](curves/two_tone.png)
 
 IF amplitudes of two tones at 2.40 and 2.50 GHz against their level (level_curve bench, transistors, core
 extracted, tt). The points are the fundamental at 200 MHz and the IM3 products at 100 and 400 MHz. The lines
 are the real-number model from `make sweeps` at the same frequencies (100 MHz spacing in doc/sweeps.md),
-with its parameters from the model bench at tt. The model's worse product (100 MHz) lies 0.5 dB above
-the transistors' at -20 dBm tones and 2.3 dB above at -10 dBm. Its 400 MHz product lies 4.1 dB above
+with its parameters from the model bench at tt. The model's worse product (100 MHz) lies 0.6 dB above
+the transistors' at -20 dBm tones and 1.4 dB above at -10 dBm. Its 400 MHz product lies 4.2 dB above
 theirs at -20 dBm, because the model's cubic term has no memory and gives both products alike.
 
 ![IF amplitude after PD release](curves/wake.png)
@@ -138,7 +138,7 @@ amplitude within 30 ns of IF_EN.
 
 Gain drop of a -40 dBm wanted tone at 2.45 GHz against the level of a blocker at eight offsets inside the
 band (blocker sweep of `make sweeps`, real-number model). The model has no memory ahead of its IF pole, so
-the offsets fall on one curve. The wanted tone loses 1 dB beside a -11.4 dBm blocker (doc/sweeps.md).
+the offsets fall on one curve. The wanted tone loses 1 dB beside a -11.8 dBm blocker (doc/sweeps.md).
 
 ![Gilbert core layout](mixer_core_layout.png)
 
@@ -178,5 +178,5 @@ the characteristics above.
 | Model IIP3 at -19 and -13 dBm tones, the lower | 0.54 (ff_hot) | 1.07 | 1.40 (ss_cold) | dBm | |
 
 The blocker and close two-tone sweeps of doc/sweeps.md run on this model (`make sweeps`, about 10 minutes
-on two cores). A -40 dBm wanted tone loses 1 dB beside a -11.4 dBm in-band blocker at every offset, and
-the close two-tone figure is 0.34 to 0.43 dBm over spacings of 1 to 100 MHz.
+on two cores). A -40 dBm wanted tone loses 1 dB beside a -11.8 dBm in-band blocker at every offset, and
+the close two-tone figure is 0.90 dBm at every spacing from 1 to 100 MHz.
