@@ -3,7 +3,7 @@
 
 # Device sizes, as in the xschem leaves (W and L in um, W is the total over nf fingers)
 set quad_w 60;     set quad_l 0.15;    set quad_nf 12
-set gm_w 180;      set gm_l 0.15;      set gm_nf 20
+set gm_w 240;      set gm_l 0.18;      set gm_nf 24
 set tail_w 400;    set tail_l 0.15;    set tail_nf 40
 set bias_w 180;    set bias_l 0.5;     set bias_nf 60
 set steer_w 84;    set steer_l 0.5;    set steer_nf 28
@@ -141,6 +141,7 @@ proc device_cell {kind params} {
     save $out_dir/devices/$name
     set m1 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal1 viali}]]
     set info [dict create name $name bbox $bbox m1 $m1 \
+        li [merge_rects [mag_rects $out_dir/devices/$name.mag {locali ndiffc pdiffc}]] \
         m3 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal3}]] \
         m4 [merge_rects [mag_rects $out_dir/devices/$name.mag {metal4 via3}]]]
     dict set device_cells $name $info
@@ -172,6 +173,13 @@ proc mos_unit {kind w l nf topc botc {contacts {}}} {
             lappend top $r
         } else {
             lappend bottom $r
+        }
+    }
+    # With no contact coverage the strips are local interconnect only, contacted by the row
+    dict set info self_contact [expr {[llength $strips] == 0}]
+    if {[dict get $info self_contact]} {
+        foreach r [dict get $info li] {
+            if {[lindex $r 3] - [lindex $r 1] > 0.6} { lappend strips $r }
         }
     }
     dict set info strips [lsort -real -index 0 $strips]
@@ -253,6 +261,7 @@ proc tap_ring {kind box wide} {
 # tracks above (and below, where the fingers alternate their gate contacts).
 # A source net named in ground_source runs straight down to the ring on m1.
 # With band_depth set, the tracks keep to that depth below the top of the strips.
+# A net listed more than once in sd_order gets a track in each of those bands.
 proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.8} {track_gap 0.3} {band_depth 0} {contacts {}}} {
     set placed {}
     set width 0
@@ -328,24 +337,32 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
                 lappend grounded [list [expr {$sx1 + $ox}] [expr {$sx2 + $ox}] $sb]
                 continue
             }
-            set k [lsearch $sd_order $net]
-            if {$k < 0} { error "net $net has no track in this row" }
-            set ty [lindex $track_y $k]
-            if {$mode eq "over"} {
-                rect m1 [expr {$sx - 0.145}] [expr {$ty - $th/2}] [expr {$sx + 0.145}] [expr {$ty + $th/2}]
-                rect via1 [expr {$sx - 0.13}] [expr {$ty - $th/2 + 0.03}] [expr {$sx + 0.13}] [expr {$ty + $th/2 - 0.03}]
-            } else {
-                rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
-                via1 $sx $ty 0.26 0.26
+            set ks [lsearch -all $sd_order $net]
+            if {[llength $ks] == 0} { error "net $net has no track in this row" }
+            foreach k $ks {
+                set ty [lindex $track_y $k]
+                if {$mode eq "over"} {
+                    rect m1 [expr {$sx - 0.145}] [expr {$ty - $th/2}] [expr {$sx + 0.145}] [expr {$ty + $th/2}]
+                    rect via1 [expr {$sx - 0.13}] [expr {$ty - $th/2 + 0.03}] [expr {$sx + 0.13}] [expr {$ty + $th/2 - 0.03}]
+                    if {[dict get $info self_contact]} {
+                        # On the strip's own edges, which may lie on the 5 nm grid
+                        set cx1 [expr {round(($sx1 + $ox) * 200.0) / 200.0}]
+                        set cx2 [expr {round(($sx2 + $ox) * 200.0) / 200.0}]
+                        box values ${cx1}um [snap_um [expr {$ty - $th/2 + 0.06}]]um ${cx2}um [snap_um [expr {$ty + $th/2 - 0.06}]]um
+                        paint viali
+                    }
+                } else {
+                    rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
+                    via1 $sx $ty 0.26 0.26
+                }
             }
             dict lappend span $net $sx
         }
     }
-    foreach net $sd_order {
+    foreach net $sd_order ty $track_y {
         if {![dict exists $span $net]} continue
         set xs [dict get $span $net]
-        set k [lsearch $sd_order $net]
-        track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [lindex $track_y $k] $th
+        track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty $th
     }
 
     # Gate straps and tracks
@@ -423,8 +440,8 @@ proc mos_row {y units mode sd_order top_order bottom_order ground_source {gap 0.
         }
     }
     # VSS on an m2 track over the row reaches the ring's wide m1 straps at both ends
-    set k [lsearch $sd_order VSS]
-    if {$mode eq "over" && $k >= 0} {
+    foreach k [lsearch -all $sd_order VSS] {
+        if {$mode ne "over"} break
         set ty [lindex $track_y $k]
         rect m2 [expr {$ring_x1 - 2.0}] [expr {$ty - $th/2}] [expr {$ring_x2 + 2.0}] [expr {$ty + $th/2}]
         via1 [expr {$ring_x1 - 1.2}] $ty 0.26 [expr {$th - 0.1}]
@@ -447,6 +464,7 @@ proc pattern_units {pattern devices} {
 # Contact coverage by net: a strip keeps its m1 only near its own track, so a track crosses little
 # metal of other nets.  The generator's drains are the outer strips; "+" keeps the bottom part of
 # a strip, "-" the top part and a bare number the middle (as a percentage of the finger).
+# With 0 a strip has no m1 of its own and is contacted under each of its net's tracks.
 proc with_contacts {units coverage} {
     set out {}
     foreach unit $units {
@@ -516,10 +534,11 @@ set load [dict create \
     D [list $p [expr {double($steer_w) / $steer_units}] $steer_l [expr {$steer_nf / $steer_units}] VSTEER VDD IFN]]
 
 # Trunks (m3, vertical): x and width
-trunk SP -13 1.5
-trunk SN 13 1.5
-trunk DP -17 2.0
-trunk DN 17 2.0
+# The source trunks pass just beside R_deg, to keep its stubs short
+trunk SP -4 1.0
+trunk SN 4 1.0
+trunk DP -17 1.0
+trunk DN 17 1.0
 trunk RFP -21 1.0
 trunk RFN 21 1.0
 trunk LOP_I -24 1.0
@@ -542,12 +561,16 @@ trunk CLAMP 10.8 1.0
 trunk CLAMP_B -10.8 1.0
 
 # Tails, then the gm pair with R_deg between them on the axis, then the quad
-# The tails' short gates take contacts at both ends, so their sources reach VSS on an m2 track
-set row_tail [draw_row 0 [pattern_units ABBA $tail] over {SP SN VSS} {VBT} {VBT} {}]
+# The tails' short gates take contacts at both ends, so their sources reach VSS on an m2 track.
+# In the tail and gm rows a strip has m1 only under its own narrow tracks, so that no drain or
+# VSS metal runs beside a gm source. Each net has two tracks about half a finger apart, because a
+# strip contacted in one band carries its current up to 7 um in local interconnect (about 17 mV
+# on a gm drain). The bands of one side mirror those of the other, so both see the same.
+set row_tail [draw_row 0 [with_contacts [pattern_units ABBA $tail] {SP 0 VSS 0 SN 0}] over {SP VSS SN SP VSS SN} {VBT} {VBT} {} 0.8 1.2]
 set rdeg [device_cell sky130_fd_pr__res_high_po_5p73 [dict create w $rdeg_w l $rdeg_l guard 0]]
 set rdeg_gap [expr {[lindex [dict get $rdeg bbox] 3] - [lindex [dict get $rdeg bbox] 1] + 1.5}]
 set row_gm [draw_row [expr {[lindex [ring_of $row_tail] 3] + $rdeg_gap}] \
-    [pattern_units ABBAABBA $gm] over {DP DN SP SN} {RFP RFN} {RFP RFN} {}]
+    [with_contacts [pattern_units ABBAABBA $gm] {DP 0 SP 0 DN 0 SN 0}] over {DP SP SN DN DP SP SN DN} {RFP RFN} {RFP RFN} {} 0.8 0.8]
 set row_quad [draw_row [expr {[lindex [ring_of $row_gm] 3] - 0.5}] \
     [with_contacts [pattern_units XABCDDCBAX $quad] {IFP -25 IFN +25 DP 50 DN 50}] over {IFP DP DN IFN} {LOP_I LON_I} {LOP_I LON_I} {}]
 tap_ring p [ring_of $row_tail] {s w e}

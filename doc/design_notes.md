@@ -55,6 +55,88 @@ from the schematic, and each names the bench and corner that gave it.
   with the inputs on VLOCM). The limiter inputs now sit on the replica level itself (VLICM), 0.16 V
   below VLOCM, and the tail runs 2.3 mA for the wider quad.
 
+### Swing with the LO wiring estimated
+
+The wiring between the limiter and the quad is estimated in the subcircuit lo_wiring of
+spice/mixer_analog.spice, and the limiter bench instantiates the same subcircuit, so the two can't drift
+apart. Each estimate gives its reason there. In short, each limiter drain carries 16.5 fF (the output
+MIM's met3 bottom plate, which the kit's cap_mim_m3_1 model leaves out, and its strap), each quad-gate
+line 12 fF of met4 and 1 fF to the other line, and each LO pin the input MIM's bottom plate. The
+limiter's drains are ports (OP, ON) so that the level above can load them. We aim for 0.65 V at every
+corner and crossing with these estimates, because the limiter's own extraction will cost more.
+
+The attempts below are limiter bench runs at the five corners and the three crossings
+(`signoff sim signoff/erdgilbertmixer.toml limiter`, and `crossings/crossings.toml` for the crossings),
+with the core extracted and the limiter and bias block from their schematics.
+
+| Attempt | Commit | Change | lo_amplitude_v at the worst points | Limiter current at tt |
+|---|---|---|---|---|
+| 0 | 2d72c8f | none, 20 fF on each quad-gate line | 0.598 V ff_hot_lowv, 0.614 V ff_hot_low, 0.642 V ss_hot | 2.193 mA |
+| 1 | 04655a7 | wiring estimated in lo_wiring | 0.579 V ff_hot_lowv, 0.593 V ff_hot_low, 0.623 V ss_hot and ss_hot_rlow | 2.195 mA |
+| 2 | 2a15ba3 | pair W=60 L=0.18, enable switch W=80, dump pair W=4, input MIMs 30 um, loads L=1.7, 60 tail units | 0.693 V ss_hot, 0.713 V ss_hot_rlow, 0.730 V ff_hot_lowv | 2.530 mA |
+| 3 | 699f229 | inputs biased from taps across their own loads, input MIMs 32 um, 56 tail units | 0.693 V ss_hot_rlow, 0.695 V ss_hot, 0.716 V ff_hot_lowv | 2.512 mA |
+
+With attempt 3 the bench reads 0.790, 0.780, 0.695, 0.762 and 0.716 V at tt, ss_cold, ss_hot, ff_hot and
+ff_hot_lowv, and 0.745, 0.693 and 0.725 V at ss_cold_rlow, ss_hot_rlow and ff_hot_low. The limiter draws
+0.32 mA more than before at tt, and the conversion bench reads 12.70 mW of active power there, against
+12.11 mW with attempt 0 (`signoff sim signoff/erdgilbertmixer.toml conversion --corner tt`).
+
+- **0.579 V at ff_hot_lowv once the wiring was estimated.** At the hot corners the pair worked deep in
+  triode at the output trough, and the tail in triode under it. In a copy of the bench deck with probes
+  on the limiter's nodes (commit 04655a7, ff_hot_lowv), the output common mode sat at 0.71 V against an
+  input common mode of 1.02 V, the output trough fell to 0.39 V while the gate crest reached 1.19 V, and
+  the tail had 0.13 V across it. An .op of the same circuit with the LO at rest gave the tail a Vdsat of
+  0.155 V, so it carried 2.07 mA (the bench's limiter_current_ma) of its nominal 2.7 mA. An AC run
+  of that copy at 2.2 GHz, with the tail enabled and the LO source at rest, put 213 fF and 2.25 mS on
+  each drain. The quad through its MIM is 154 fF of that, and the pair's ro at L=0.15
+  (1.1 mS) shunts the drain as much as the load does. Attempt 2 lengthens the pair to L=0.18 for its
+  ro, shortens the loads to lift the output common mode, widens the enable switch so the tail gets
+  the room, shrinks the dump pair, and enlarges the input MIMs, since the input swing sets how fully the
+  pair steers the tail.
+- **The limiter moved with the quad's bias level.** With attempt 2 the pair's inputs sat on VLICM,
+  which hangs 0.27 V below VLOCM on the LO replica. A copy of the bench deck with a 0.1 V source in
+  series with the limiter's VINCM (commit 2a15ba3) read 0.617 V at ss_hot with VLICM 0.1 V higher,
+  where the pair went deeper into triode, and 0.625 V at ff_hot with it 0.1 V lower, where the tail
+  starved. VLICM also rises where the resistors are high (1.09 V at ss_hot against 1.04 V at tt),
+  because the replica's source resistor is res_high_po, while the limiter's output common mode falls
+  there. Attempt 3 takes each gate's bias from a tap at 0.78 of the load drop below VDD, on a 20 kohm
+  divider across the loads, so the inputs follow the outputs' common mode and VDD. Each gate takes the
+  tap of its own device's drain, so the DC loop is negative. The dividers carry part of the tail
+  current and add no supply current.
+
+With attempt 3 a move of VLOCM reaches the limiter only through the quad's gate capacitance. A copy of
+the bench deck with a 0.1 V source between VLOCM and the limiter's quad-gate resistors (commit 699f229)
+reads 0.680 V at worst with VLOCM 0.1 V higher (ss_hot) and 0.701 V with it 0.1 V lower (ss_hot_rlow).
+The same copy with probes gives these levels over 100 to 120 ns (averages, with the trough a minimum and
+the crest a maximum):
+
+| Point | Output CM (V) | Output trough (V) | Input CM (V) | Gate crest (V) | Pair sources (V) | Tail (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.987 | 0.546 | 1.162 | 1.330 | 0.294 | 0.260 |
+| ss_cold | 0.894 | 0.455 | 1.070 | 1.239 | 0.196 | 0.168 |
+| ss_hot | 0.847 | 0.457 | 1.033 | 1.203 | 0.191 | 0.152 |
+| ff_hot | 1.105 | 0.678 | 1.274 | 1.441 | 0.407 | 0.358 |
+| ff_hot_lowv | 0.822 | 0.422 | 1.012 | 1.181 | 0.198 | 0.158 |
+| ss_cold_rlow | 1.060 | 0.633 | 1.200 | 1.368 | 0.303 | 0.269 |
+| ss_hot_rlow | 0.994 | 0.601 | 1.149 | 1.317 | 0.281 | 0.234 |
+| ff_hot_low | 0.888 | 0.481 | 1.065 | 1.233 | 0.238 | 0.195 |
+
+The pair still reaches triode at the output trough at the slow and fast corners with resistors high,
+and the tail sits near its Vdsat there, which is where the swing is lowest.
+
+Checks with attempt 3 (commit 699f229, extracted core):
+
+| Bench | Corner | Figure |
+|---|---|---|
+| wake | tt | quad_gate_cm_min_v 1.209 V, gain_error_db 0.0001 dB, final_gain_db 9.141 dB |
+| wake | ss_hot | quad_gate_cm_min_v 1.194 V, gain_error_db 0.003 dB, final_gain_db 7.063 dB |
+| powerdown | ff_hot | supply_current_ua 0.0255 uA |
+| conversion | tt, ss_hot, ff_hot, ff_hot_lowv | gain_db 9.133, 7.080, 8.503, 5.658 dB (9.238, 7.208, 8.227, 5.471 dB with attempt 0) |
+| conversion | ss_cold_rlow, ss_hot_rlow, ff_hot_low | gain_db 10.991, 9.257, 6.757 dB (11.040, 9.297, 6.569 dB with attempt 0) |
+
+The larger LO costs about 0.1 dB of conversion gain at tt and ss_hot and gives about 0.2 dB at
+ff_hot_lowv and ff_hot_low, where the gain is lowest.
+
 ## Sequencer
 
 - **Icarus 13 reads $isunknown of a concatenation as 1** even when every bit is known. The reset test
@@ -199,12 +281,78 @@ saturation, but the intercept at tt fell because the quad works deeper in triode
 The conducting switch sits 154 to 220 mV below Vdsat there, which the plan allows while its gm device
 stays saturated. The lowest gain on the schematic is at the fast, hot, low-supply crossing (7.04 dB with attempt 8).
 
-Attempt 9 is the circuit as it stands. With the core extracted, IIP3 reads 0.43 dBm at ss_hot and
+Attempt 9 was the circuit of commit 6cde875. With the core extracted, IIP3 reads 0.43 dBm at ss_hot and
 at least 0.94 dBm at the other corners, but -0.44 dBm at ss_cold_rlow, and the gain reads 6.57 dB at
 ff_hot_low (doc/crossings.md). Both meet the specification's rows and miss what we aim for (0 dBm and
 6.7 dB), so the item stays in signoff/pending. The quad-gate lift trades one against the other: at
 ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of about 0.03, 0.1 and
 0.16 V, while the gm margin at ss_hot_rlow went negative below about 0.16 V.
+
+## Gain at the IF port
+
+The fifth corner, ff_hot_lowv (ff, 1.71 V, 105 C, resistors and capacitors high), read 5.47 dB of gain
+with the core extracted at commit 6cde875. The model bench splits the gain into Gm_eta and the IF port a
+side, Gc = (4/pi) Gm_eta |R_P parallel C_P|, and with the 1 kohm and 0.5 pF of the IF load taken out of
+R_P and C_P we get the core's own port, R_own and C_own. At ff_hot_lowv R_own was 704 ohm against
+1.39 kohm at tt. Two things set it.
+
+- **The gm devices' output resistance.** At L=0.15 a gm device has 364 ohm of ro at 2 mA with 0.33 V
+  across it at ff_hot_lowv (gm/gds of 8), and 776 ohm at L=0.18 with the same W and gm. These are DC
+  runs of one device at that corner with its source at 0.22 V. While the conducting switch is in
+  triode at the IF trough it does not cascode the gm device, so the IF port sees this ro. L=0.25 at a
+  width for the same gm gave no more gain, because its drain and gate capacitance grow faster.
+- **The quad in triode at the LO crest.** The conducting switch stays saturated only while
+  VLOCM + A - Vth < V(IF), with A the LO amplitude a side. VLOCM came from drops on R2 and R5 of the
+  bias block, and those rise 14 % at the resistor-high corners. So ff_hot_lowv had the highest VLOCM
+  (1.395 V against 1.359 V at tt) where its devices needed the least, and the quad's drains dragged DP
+  and DN along with the IF nodes. Then the capacitance of DP and DN is commutated between the IF sides
+  at twice the LO, which is the half of the loss that the frozen-LO port does not show. 50 fF more on
+  each of DP and DN cost 0.37 dB of gain at tt and at ff_hot_lowv, against 0.10 to 0.16 dB for 50 fF
+  on each IF node (schematic conversion runs).
+
+The needed lift follows temperature, not the resistor corner. Sweeping R5 over four values and reading
+`make headroom` at every corner and crossing, the quad gates need 0.18 V above the old replica level at
+the cold points, 0.22 V at tt and 0.28 to 0.32 V at the hot ones for the gm devices to stay saturated
+at -13 dBm tones, which is close to proportional to absolute temperature. R5 gave 0.26 to 0.39 V,
+following the resistor corner instead. VLOCM now sits on a narrow quad replica (W=1.8 at 200 uA, about
+seven times the switches' density at the LO crossing), whose extra Vov rises when hot or slow as the gm
+devices' Vdsat does, and R5 is gone. The gm sources' level had the same fault: R1 put them at 0.14 to
+0.24 V over the points, leaving the tails 15 mV at ss_hot_rlow and 80 mV at ff_hot_lowv. The VRFCM
+diode is now narrower than a gm replica (W=2 against 6), and its extra Vov gives about 0.08 V of the
+level, so R1 is half as long.
+
+Each attempt below ran the model bench at ff_hot_lowv and ss_cold and the twotone bench at ss_cold, on
+the extracted core with the limiter and bias block from their schematics, in scratch copies of the
+commit named (`signoff sim signoff/erdgilbertmixer.toml model|twotone --corner C --samples 0`).
+Gm_eta, R_own and C_own are at ff_hot_lowv.
+
+| Attempt | Change | Gm_eta (mS) | R_own (ohm) | C_own (fF) | Gain ff_hot_lowv (dB) | Gain ss_cold (dB) | IIP3 ss_cold (dBm) |
+|---|---|---|---|---|---|---|---|
+| 0 | the circuit of 6cde875 (at 253f7a8) | 4.07 | 704 | 337 | 5.47 | 9.19 | 0.94 |
+| 1 | gm devices L=0.18 | 4.39 | 799 | 340 | 6.61 | 9.43 | 0.73 |
+| 2 | gm devices W=260 L=0.25 | 4.45 | 739 | 348 | 6.43 | 9.24 | 0.86 |
+| 3 | 1, quad L=0.18 | 4.33 | 1120 | 341 | 7.53 | 9.49 | 0.51 |
+| 4 | 1, VLOCM 0.07 V lower (R5 L=3) | 4.36 | 958 | 319 | 7.23 | 9.76 | 0.89 |
+| 5 | gm devices W=240 L=0.18, VLOCM on a narrow replica, half of R1 (bd39fa0) | 4.54 | 899 | 324 | 7.37 | 9.55 | 1.21 |
+| 6 | 5, quad L=0.18 | 4.50 | 1415 | 319 | 8.57 | 9.55 | 0.93 |
+| 7 | 5, with the larger LO and the gm rows' wiring cut (92a943e) | 4.63 | 945 | 337 | 7.68 | 9.53 | 1.41 |
+
+Attempt 3 lost the LO at ff_hot_lowv (0.563 V, schematic limiter bench) and gain at ss_hot (7.46 dB on
+the schematic), because the longer quad needs more gate drive. Attempt 4 left the gm devices 34 mV out
+of saturation at ss_hot_rlow at -13 dBm tones (`make headroom`). Attempt 6 read 6.93 dB at ss_hot and
+0.561 V of LO at ff_hot_lowv. Attempt 5 is the circuit we kept, and attempt 7 adds the limiter that
+holds 0.69 V of LO everywhere and the redrawn gm and tail rows.
+
+- **The intercept at ss_cold_rlow is set by the IF swing.** With attempt 7 the intercept is at least
+  0.55 dBm at the five corners, but the crossing ss_cold_rlow reads -0.64 dBm, with 11.11 dB of gain
+  against 7.68 dB at ff_hot_lowv. At tt and the cold points the output-referred intercept (IIP3 plus
+  gain) stays between 10.5 and 11.0 dBm, so there the input intercept falls as the gain rises. A
+  schematic run with R_deg lengthened from 0.52 to 0.8 um lowered the gain at ss_cold_rlow by 0.6 dB and
+  raised its intercept by 0.68 dB. The spread of 3.5 dB in gain comes from gm rising at cold and R_deg
+  falling with the resistor corner, and a gain that does not rise at cold (a tail current that falls
+  with temperature, for example) is the lever left. Capacitance on the gm sources also costs intercept
+  (170 fF each cost 0.4 dB at tt, schematic), because it lowers their common-mode impedance at twice the
+  RF, and the redrawn rows carry half of what they had.
 
 ## Drawn core
 
@@ -227,6 +375,58 @@ ff_hot_low the gain read 7.72, 7.42 and 7.04 dB on the schematic with lifts of a
   and its VBL unit are now twice as wide (0.614 V there, 0.642 V at worst over the corners).
 - **Magic's per-finger netlist made a wake run 3.5 times slower** (10 min 46 s at ss_hot against 3 min
   3 s merged). The benches use the merged netlist through the `extracted` key.
+- **The gm sources carried 168 fF of wiring each, half of it to VSS.** Every strip of the tail and
+  gm rows had m1 over its whole finger, so each tail drain ran beside VSS metal and each gm source
+  beside drain metal at every finger, and every m2 track over a row crossed the m1 of every strip.
+  The tracks were also wide (about 3 um over the tails). In both rows a strip now has no m1 of its
+  own. The row script contacts it through an mcon under each track of its net, and each net has two
+  narrow tracks (0.5 um over the gm pair, 0.6 um over the tails) about half a finger apart. The
+  bands of one side mirror those of the other. We first tried the quad's scheme, one band per net
+  through the generator's contact coverage, and got within 4 fF of the same sums. But then a
+  gm drain strip carries its current up to 7 um in local interconnect, which we estimate at 17 mV
+  on average at 2 mA (12.8 ohm/sq, 0.17 um wide). Magic extracts no resistance, so the benches
+  would not see it. The source trunks now pass just beside R_deg, and the source and drain trunks
+  are 1 um wide.
+
+  The sums below add the C elements of build/merged/mixer_core.spice by net (`make extract`), at
+  commit dc08c1f and after the change at commit d5d4a08.
+
+  | Wiring capacitance (fF) | Before | After |
+  |---|---|---|
+  | SP and SN, total | 168.4 and 159.3 | 79.2 and 72.1 |
+  | SP to VSS | 84.9 | 37.2 |
+  | SP to DP | 42.2 | 19.3 |
+  | SP to SN | 17.2 | 7.3 |
+  | SP to VBT | 11.2 | 9.3 |
+  | DP and DN, total | 92.5 and 90.7 | 55.8 and 53.7 |
+  | DP to DN | 15.0 | 7.6 |
+  | DP to IFP | 8.1 | 8.1 |
+  | IFP and IFN, total | 78.6 and 79.4 | 78.6 and 79.4 |
+
+  What is left is mostly the generator's local interconnect. One generated gm or tail device
+  extracted alone by Magic, with no m1 on its strips, has 0.61 fF between the two strips of each
+  finger. That makes about 25 fF from a tail drain to VSS over 40 fingers and 15 fF from a gm source
+  to its drain over 24. SN sits below SP because the outer units of each row are side A, whose tracks
+  span the whole row.
+
+  The figures below come from the extracted core with the limiter and bias block from their
+  schematics, all with `--samples 0`: twotone from `signoff sim crossings/crossings.toml twotone`
+  at the two crossings and from `signoff sim signoff/erdgilbertmixer.toml twotone` at tt, the gain
+  from the conversion bench and the margin from cmfb_loop, both on signoff/erdgilbertmixer.toml.
+
+  | Figure | Corner | dc08c1f | d5d4a08 |
+  |---|---|---|---|
+  | Two-tone IIP3 (dBm) | ss_cold_rlow | -0.83 | -0.67 |
+  | Two-tone IIP3 (dBm) | ss_hot_rlow | -0.26 | -0.25 |
+  | Two-tone IIP3 (dBm) | tt | 0.63 | 0.76 |
+  | Conversion gain (dB) | ff_hot_lowv | 7.37 | 7.46 |
+  | CMFB phase margin (deg) | ss_hot | 70.5 | 70.7 |
+
+  The IIP3 at both crossings still misses the 0 dBm we aim for. At ss_hot_rlow the wiring on the
+  sources was not what held it down.
+- **The first contacts painted by the row script failed Magic's DRC** (mcon.1, a 10 nm sliver). The
+  tails' strips lie on the 5 nm grid and the script snaps to 10 nm, so the mcon did not sit exactly
+  on the local interconnect. The mcon is now painted on the strip's own edges.
 
 ## Real-number model
 
@@ -301,8 +501,8 @@ not the twotone bench's figure, which steps up toward the level 10 dB below the 
 CI may get two cores and has two hours, and we hold the whole of `.ci/run` to 150 CPU-minutes. `.ci/run`
 now prints its CPU time (user and system, children included) beside its wall time. The parts below were
 measured on the sources of commit 8f39e06 on this machine, each under `/usr/bin/time -v`, with two jobs
-for the sign-off runs (`signoff run CONFIG -j 2`). The circuit was being reworked on another branch at
-the time, so the absolute figures will move. What they record is each bench's share. The macro's run
+for the sign-off runs (`signoff run CONFIG -j 2`). The circuit changed after that commit, so the
+absolute figures have moved. What they record is each bench's share. The macro's run
 ended in SIGNOFF FAIL, with four rows missed at ff_hot_lowv, but every bench ran at every corner.
 
 | Part | Command | CPU (min) | Wall (min) |
