@@ -200,4 +200,6 @@ block are simulated from their schematics, unless the row says otherwise.
      - Medium
      - Budget of 150 CPU-minutes for the whole of ``.ci/run``, which prints its wall and CPU time.
        The slowest benches are shortened first, never rows or corners.
-     - The macro's whole sign-off took 66 CPU-minutes (``/usr/bin/time``, ``-j 6``). @CITIME@
+     - The macro's whole sign-off took 66 CPU-minutes at 92a943e (``/usr/bin/time``, ``-j 6``). A clean
+       clone's ``.ci/run`` at b53edb4 with an empty HOME passed in 834 s of wall time and 65.7
+       CPU-minutes on this 8-core machine.

@@ -354,6 +354,19 @@ holds 0.69 V of LO everywhere and the redrawn gm and tail rows.
   (170 fF each cost 0.4 dB at tt, schematic), because it lowers their common-mode impedance at twice the
   RF, and the redrawn rows carry half of what they had.
 
+The intercept at ss_cold_rlow was tried from several sides before the aim was left open. Tries a to c
+are schematic runs of attempt 5 (0.32 dBm there on the schematic), try d of attempt 5 with the new
+limiter (0.33 dBm), and tries e and f are the extracted runs of attempt 7 and the step before it.
+
+| Try | Change | IIP3 at ss_cold_rlow (dBm) | Why not kept |
+|---|---|---|---|
+| a | VLOCM diode W=2.0 and W=2.2, less lift (schematic) | 0.19 and 0.15 | worse, and the gm devices left saturation at ss_hot_rlow |
+| b | tails L=0.18, at W=400 and W=480 (schematic) | 0.31 and 0.22 | no better, and 0.5 dB less gain at ff_hot_lowv |
+| c | R_deg L=0.56 (schematic) | 0.33 | no change |
+| d | R_deg L=0.8 (schematic) | 1.01 | 0.6 dB less gain at tt and ss_cold_rlow, which would take ss_hot (7.54 dB extracted) below 7 dB |
+| e | the limiter's larger LO (extracted) | -0.74 | kept (was -0.83) |
+| f | the gm rows' wiring halved (extracted, with e) | -0.64 | kept |
+
 ## Drawn core
 
 - **Short tails took gate contacts at both ends,** and the first layout shorted VBT to VSS where the
