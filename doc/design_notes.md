@@ -545,3 +545,7 @@ At half the budget no bench was shortened. If one must be, powerdown comes first
 averages the supply current over 100 to 200 ns, and the current has settled well before that. A scratch
 copy of the deck that saves from 0 ns (at 8f39e06) reads 0.00118 uA over 100 to 200 ns and 0.00119 uA
 over 75 to 100 ns at tt, and 0.02460 and 0.02461 uA at ff_hot, where the row binds.
+
+After the core and limiter were reworked, the macro's whole sign-off at commit 92a943e took 66
+CPU-minutes with six jobs, and a clean clone's `.ci/run` at commit b53edb4, with an empty HOME, took
+834 s of wall time and 65.7 CPU-minutes on this 8-core machine.
