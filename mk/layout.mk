@@ -1,27 +1,31 @@
-# Gilbert core layout: Magic draws it from the kit's generators, KLayout plots it
+# Layout: Magic draws each cell from the kit's generators, signoff extracts it, KLayout plots it
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Drawn cells, each by its own script layout/CELL.tcl
+LAYOUT_CELLS := mixer_core
+
 .PHONY: layout extract
 
-layout: build/layout/mixer_core.mag doc/mixer_core_layout.png
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag) doc/mixer_core_layout.png
 
-# The netlist the benches simulate: Magic's extraction with each device's fingers merged
-extract: build/merged/mixer_core.spice
+# The netlists the benches simulate: Magic's extraction with each device's fingers merged
+extract: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
-build/merged/mixer_core.spice: build/layout/mixer_core.mag build/netlist/mixer_core.spice scripts/merge_fingers.tcl layout/extract.toml
+build/merged/%.spice: build/layout/%.mag build/netlist/%.spice scripts/merge_fingers.tcl layout/extract.toml
 	@mkdir -p build/merged
-	signoff extract layout/extract.toml mixer_core
-	tclsh scripts/merge_fingers.tcl build/extracted/mixer_core.spice $@
+	signoff extract layout/extract.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
-build/layout/mixer_core.mag: layout/mixer_core.tcl
+# Each script prints Magic's DRC count of its cell, which must be zero
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	@grep -q '^magic DRC 0$$' build/layout/magic.log || (grep '^DRC\|^magic DRC\|rror' build/layout/magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@grep -q '^magic DRC 0$$' build/layout/$*.log || (grep '^DRC\|^magic DRC\|rror' build/layout/$*.log; exit 1)
 	@test -s $@
 
 doc/mixer_core_layout.png: build/layout/mixer_core.mag layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds $@
 
-# Both configurations simulate the drawn core
-signoff: build/layout/mixer_core.mag build/merged/mixer_core.spice
+# Every configuration simulates the drawn cells
+signoff: $(LAYOUT_CELLS:%=build/layout/%.mag) $(LAYOUT_CELLS:%=build/merged/%.spice)
