@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := gm_stage switch_quad load_cmfb cmfb_amp lo_limiter bias_mirror
 CORE_LEAVES := gm_stage switch_quad load_cmfb cmfb_amp
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/mixer_core.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/mixer_core.spice build/netlist/mixer_analog.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -24,6 +24,11 @@ build/netlist/%.spice: xschem/%.sch
 # The drawn core's schematic: its four leaves and the level that joins them
 build/netlist/mixer_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/mixer_core.spice
 	cat $^ > $@
+
+# The analog level instantiates its blocks, which come from their own netlists or the kit
+build/netlist/mixer_analog.spice: spice/mixer_analog.spice
+	@mkdir -p build/netlist
+	cp $< $@
 
 -include $(wildcard mk/*.mk)
 

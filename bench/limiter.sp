@@ -1,8 +1,5 @@
 lo_limiter testbench, 2.2 GHz LO at -5 dBm into the quad gates of the Gilbert core
 
-* for the LO wiring estimates (lo_wiring) that mixer_analog uses
-.include $ROOT/spice/mixer_analog.spice
-
 .param lo_freq = 2.2e9
 .param lo_emf = 0.356
 .param power_down = 0
@@ -46,7 +43,7 @@ krf lrf_a lrf_b 0.99999
 rload ifp ifn 2k
 cload ifp ifn 0.25p
 
-* RF wire loads as in mixer_analog
+* RF wire loads, estimated
 cwire_rfp rfp 0 40f
 cwire_rfn rfn 0 40f
 
@@ -130,5 +127,34 @@ else
   echo "limiter_off_na = $&off_na"
 end
 .endc
+
+* LO wiring from the limiter to the quad gates, estimated for this bench, which runs the limiter and
+* the core as leaves; the benches on mixer_analog run its extraction, where these wires are drawn
+.subckt lo_wiring LOP LON OP ON LOP_I LON_I VSS
+
+* Output MIM bottom plates, which the kit's cap_mim_m3_1 model leaves out. Magic's generator draws
+* met3 1.86 um wider and 0.26 um taller than the capm, so 27.9 x 26.3 um under the 26 um caps, and the
+* kit's extraction rules give met3 over field 12.37 aF/um2 and 40.99 aF/um of edge.
+cbottomp OP VSS 13.5f
+cbottomn ON VSS 13.5f
+
+* About 25 um of 1 um met2 from the pair's drains, loads and dump pair to each plate
+cstrapp OP VSS 3f
+cstrapn ON VSS 3f
+
+* The core is 93 x 165 um, and its LO trunks sit 24 um either side of its axis, 42 um above its south
+* edge. With the limiter beside it in a macro of 0.05 mm2, each line runs about 100 um of 1 um met4
+* from its MIM top plate to its trunk, mostly over the core's met1 and met2 (about 0.1 fF/um) and
+* across some ten met3 trunks (about 0.23 fF/um where it crosses one).
+cwirep LOP_I VSS 12f
+cwiren LON_I VSS 12f
+
+* The two lines side by side for about 30 um at 2 um spacing
+cwirepn LOP_I LON_I 1f
+
+* Input MIM bottom plates (33.9 x 32.3 um of met3) on the LO pins, which the 25 ohm source drives
+cinputp LOP VSS 19f
+cinputn LON VSS 19f
+.ends lo_wiring
 
 .end
