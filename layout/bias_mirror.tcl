@@ -27,7 +27,8 @@ set cref_w 20;     set cref_l 20
 
 # The PMOS mirror copies PB in units of two 8 um fingers, in two rows that mirror each other
 set unit_nf 2
-# The NMOS reference devices are split in two units each; their short-L neighbours in units of one finger
+# The NMOS reference devices are split in two units each for the common centroid. The replicas and
+# diodes keep the schematic's finger widths, which match the devices they copy (a 10 um tail finger).
 set ref_units 2
 
 set out_dir build/layout
@@ -145,8 +146,12 @@ proc mos_row {y units mode sd_order top_order ground_source {gap 0.8} {track_gap
             if {$k < 0} { error "net $net has no track in this row" }
             set ty [lindex $track_y $k]
             if {$mode eq "over"} {
-                rect m1 [expr {$sx - 0.145}] [expr {$ty - $th/2}] [expr {$sx + 0.145}] [expr {$ty + $th/2}]
-                rect via1 [expr {$sx - 0.13}] [expr {$ty - $th/2 + 0.03}] [expr {$sx + 0.13}] [expr {$ty + $th/2 - 0.03}]
+                # The via keeps to its strip, so that a shorter finger in the row still meets its track
+                set vy1 [expr {max($ty - $th/2, $sy1 + $y)}]
+                set vy2 [expr {min($ty + $th/2, $sy2 + $y)}]
+                if {$vy2 - $vy1 < 0.32} { error "a strip of $net misses its track" }
+                rect m1 [expr {$sx - 0.145}] $vy1 [expr {$sx + 0.145}] $vy2
+                rect via1 [expr {$sx - 0.13}] [expr {$vy1 + 0.03}] [expr {$sx + 0.13}] [expr {$vy2 - 0.03}]
             } else {
                 rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
                 via1 $sx $ty 0.26 0.26
@@ -400,13 +405,11 @@ set row_switch [draw_row [expr {[channel_y SLO] + 1.2}] $switches below {RB IREF
 # Replicas and diodes: RF common mode, gm replica over a tail unit, LO common mode, VBL and VBN
 set replicas [list \
     [list $n $rf_diode_w $rf_diode_l 1 VRFCM VRFCM SRF] \
-    [list $n [expr {$replica_w / 2.0}] $replica_l 1 VRFCM VBT XT] \
-    [list $n [expr {$replica_w / 2.0}] $replica_l 1 VRFCM VBT XT] \
-    [list $n [expr {$tail_w / 2.0}] $tail_l 1 VBT XT VSS] \
-    [list $n [expr {$tail_w / 2.0}] $tail_l 1 VBT XT VSS] \
+    [list $n $replica_w $replica_l 1 VRFCM VBT XT] \
+    [list $n $tail_w $tail_l 1 VBT XT VSS] \
     [list $n [expr {double($lo_diode_w) / $lo_diode_nf}] $lo_diode_l 1 VLOCM VLOCM SLO] \
     [list $n [expr {double($lo_diode_w) / $lo_diode_nf}] $lo_diode_l 1 VLOCM VLOCM SLO] \
-    [list $n $vbl_diode_w $vbl_diode_l 2 VBL VBL VSS] \
+    [list $n $vbl_diode_w $vbl_diode_l 1 VBL VBL VSS] \
     [list $n $vbn_diode_w $vbn_diode_l 1 VBN VBN VSS]]
 set row_replica [draw_row [expr {[lindex [ring_of $row_switch] 3] - 0.5}] $replicas below \
     {VRFCM SRF VBT XT VLOCM SLO VBL VBN} {VRFCM VBT VLOCM VBL VBN} {VSS} 1.5]
