@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Drawn cells, each by its own script layout/CELL.tcl
-LAYOUT_CELLS := mixer_core
+LAYOUT_CELLS := mixer_core lo_limiter
 
 .PHONY: layout extract
 

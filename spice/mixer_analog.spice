@@ -23,31 +23,19 @@ cwrfn RFN VSS 40f
 xlowiring LOP LON LOP_O LON_O LOP_I LON_I VSS lo_wiring
 .ends mixer_analog
 
-* LO wiring from the limiter to the quad gates, estimated until the limiter and this level are drawn.
-* The limiter bench loads the limiter with this same subcircuit.
+* LO wiring from the limiter to the quad gates, estimated until this level is drawn. The limiter's
+* own extraction holds its MIM bottom plates and drain straps. The limiter bench loads the limiter
+* with this same subcircuit.
 .subckt lo_wiring LOP LON OP ON LOP_I LON_I VSS
 
-* Output MIM bottom plates, which the kit's cap_mim_m3_1 model leaves out. Magic's generator draws
-* met3 1.86 um wider and 0.26 um taller than the capm, so 27.9 x 26.3 um under the 26 um caps, and the
-* kit's extraction rules give met3 over field 12.37 aF/um2 and 40.99 aF/um of edge.
-cbottomp OP VSS 13.5f
-cbottomn ON VSS 13.5f
-
-* About 25 um of 1 um met2 from the pair's drains, loads and dump pair to each plate
-cstrapp OP VSS 3f
-cstrapn ON VSS 3f
-
-* The core is 93 x 165 um, and its LO trunks sit 24 um either side of its axis, 42 um above its south
-* edge. With the limiter beside it in a macro of 0.05 mm2, each line runs about 100 um of 1 um met4
-* from its MIM top plate to its trunk, mostly over the core's met1 and met2 (about 0.1 fF/um) and
-* across some ten met3 trunks (about 0.23 fF/um where it crosses one).
+* The limiter sits directly south of the core on the same axis, so each line runs about 45 um of met4
+* from its MIM top plate at x = -24 or +24 up to the core's LO trunk, 42 um above the core's south
+* edge, mostly over the core's met1 and met2 (about 0.1 fF/um, so some 5 fF). The 12 fF of the
+* earlier floorplan, where the limiter sat beside the core, is kept as margin.
 cwirep LOP_I VSS 12f
 cwiren LON_I VSS 12f
 
-* The two lines side by side for about 30 um at 2 um spacing
+* The two lines are 48 um apart here, and the 1 fF kept from the earlier floorplan bounds what they
+* couple through the core's wiring
 cwirepn LOP_I LON_I 1f
-
-* Input MIM bottom plates (33.9 x 32.3 um of met3) on the LO pins, which the 25 ohm source drives
-cinputp LOP VSS 19f
-cinputn LON VSS 19f
 .ends lo_wiring
