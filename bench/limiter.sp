@@ -27,7 +27,7 @@ ven_b en_b_drive 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd*power_down})
 ren_b en_b_drive en_b 2k
 
 xlimiter lop lon lop_i lon_i lop_o lon_o vbl vlocm en en_b vdd 0 lo_limiter
-xwiring lop lon lop_o lon_o lop_i lon_i 0 lo_wiring
+xwiring lop_i lon_i 0 lo_wiring
 
 * next stage: the core, RF source idle, IF clamp open, IF load
 xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off
@@ -129,32 +129,17 @@ end
 .endc
 
 * LO wiring from the limiter to the quad gates, estimated for this bench, which runs the limiter and
-* the core as leaves; the benches on mixer_analog run its extraction, where these wires are drawn
-.subckt lo_wiring LOP LON OP ON LOP_I LON_I VSS
-
-* Output MIM bottom plates, which the kit's cap_mim_m3_1 model leaves out. Magic's generator draws
-* met3 1.86 um wider and 0.26 um taller than the capm, so 27.9 x 26.3 um under the 26 um caps, and the
-* kit's extraction rules give met3 over field 12.37 aF/um2 and 40.99 aF/um of edge.
-cbottomp OP VSS 13.5f
-cbottomn ON VSS 13.5f
-
-* About 25 um of 1 um met2 from the pair's drains, loads and dump pair to each plate
-cstrapp OP VSS 3f
-cstrapn ON VSS 3f
-
-* The core is 93 x 165 um, and its LO trunks sit 24 um either side of its axis, 42 um above its south
-* edge. With the limiter beside it in a macro of 0.05 mm2, each line runs about 100 um of 1 um met4
-* from its MIM top plate to its trunk, mostly over the core's met1 and met2 (about 0.1 fF/um) and
-* across some ten met3 trunks (about 0.23 fF/um where it crosses one).
+* the core as leaves; the benches on mixer_analog run its extraction, where these lines are drawn.
+* The limiter sits directly south of the core on the same axis, so each line runs about 45 um of met4
+* from its MIM top plate at x = -24 or +24 up to the core's LO trunk, mostly over the core's met1 and
+* met2 (about 0.1 fF/um, so some 5 fF). The 12 fF of an earlier floorplan, with the limiter beside
+* the core, is kept as margin.
+.subckt lo_wiring LOP_I LON_I VSS
 cwirep LOP_I VSS 12f
 cwiren LON_I VSS 12f
 
-* The two lines side by side for about 30 um at 2 um spacing
+* The lines are 48 um apart, and 1 fF bounds what they couple through the core's wiring
 cwirepn LOP_I LON_I 1f
-
-* Input MIM bottom plates (33.9 x 32.3 um of met3) on the LO pins, which the 25 ohm source drives
-cinputp LOP VSS 19f
-cinputn LON VSS 19f
 .ends lo_wiring
 
 .end
