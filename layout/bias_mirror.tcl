@@ -35,227 +35,6 @@ set out_dir build/layout
 set device_dir $out_dir/devices/bias_mirror
 source layout/draw.tcl
 
-# Trunks (m3, vertical) and the m2 tracks that reach them, as in layout/mixer_core.tcl
-set trunk_x [dict create]
-set trunk_w [dict create]
-set trunk_taps [dict create]
-
-proc trunk {net x w} {
-    global trunk_x trunk_w
-    dict set trunk_x $net $x
-    dict set trunk_w $net $w
-}
-
-proc tap_trunk {net y h} {
-    global trunk_x trunk_taps
-    set x [dict get $trunk_x $net]
-    via2 $x $y 0.4 [expr {max(0.4, $h - 0.2)}]
-    dict lappend trunk_taps $net $y
-}
-
-proc track {net x1 x2 y h} {
-    global trunk_x trunk_w
-    if {[dict exists $trunk_x $net]} {
-        set tx [dict get $trunk_x $net]
-        set tw [dict get $trunk_w $net]
-        set x1 [expr {min($x1, $tx - $tw/2)}]
-        set x2 [expr {max($x2, $tx + $tw/2)}]
-    }
-    rect m2 $x1 [expr {$y - $h/2}] $x2 [expr {$y + $h/2}]
-    if {[dict exists $trunk_x $net]} { tap_trunk $net $y $h }
-}
-
-# A row of MOS units centred on x = row_x, its diffusion centred on y (mixer_core's mos_row, less
-# its contact options). Each unit: kind w l nf gate drain source. Source and drain nets go on m2
-# tracks over the diffusion ("over") or below the row ("below"), gates on tracks above. A source
-# net named in ground_source runs straight down to the ring on m1. Units with gate "-" are dummies
-# tied to the ring.
-set row_x 0
-proc mos_row {y units mode sd_order top_order ground_source {gap 0.8} {track_gap 0.3}} {
-    global row_x
-    set placed {}
-    set width 0
-    foreach unit $units {
-        lassign $unit kind w l nf gate drain source
-        set info [mos_unit $kind $w $l $nf 1 0]
-        set bbox [dict get $info bbox]
-        set uw [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-        lappend placed [list $info $gate $drain $source $width]
-        set width [expr {$width + $uw + $gap}]
-    }
-    set width [expr {$width - $gap}]
-    set x0 [expr {$row_x - $width / 2.0}]
-
-    set strip_bottom 1e9
-    set strip_top -1e9
-    set gate_top -1e9
-    set cells {}
-    foreach p $placed {
-        lassign $p info gate drain source offset
-        set bbox [dict get $info bbox]
-        set ox [snap_um [expr {$x0 + $offset - [lindex $bbox 0]}]]
-        place $info $ox $y
-        lappend cells [list $info $gate $drain $source $ox]
-        foreach s [dict get $info strips] {
-            set strip_bottom [expr {min($strip_bottom, [lindex $s 1] + $y)}]
-            set strip_top [expr {max($strip_top, [lindex $s 3] + $y)}]
-        }
-        foreach s [dict get $info top] { set gate_top [expr {max($gate_top, [lindex $s 3] + $y)}] }
-    }
-
-    set pitch_gate 0.9
-    set gate_h 0.5
-    set result [dict create top [expr {$gate_top + 0.6 + [llength $top_order] * $pitch_gate}] \
-        bottom [expr {$strip_bottom - 0.6}]]
-
-    # Source and drain tracks
-    set nsd [llength $sd_order]
-    if {$mode eq "over"} {
-        set band_lo [expr {$strip_bottom + 0.15}]
-        set band_hi [expr {$strip_top - 0.15}]
-        set th [expr {($band_hi - $band_lo - ($nsd - 1) * $track_gap) / $nsd}]
-        set track_y {}
-        for {set i 0} {$i < $nsd} {incr i} {
-            lappend track_y [expr {$band_hi - $th/2 - $i * ($th + $track_gap)}]
-        }
-    } else {
-        set th 0.5
-        set track_y {}
-        for {set i 0} {$i < $nsd} {incr i} {
-            lappend track_y [expr {$strip_bottom - 0.7 - $i * 0.9}]
-        }
-        dict set result bottom [expr {$strip_bottom - 0.7 - $nsd * 0.9}]
-    }
-    set span [dict create]
-    set grounded {}
-    foreach c $cells {
-        lassign $c info gate drain source ox
-        set i 0
-        foreach s [dict get $info strips] {
-            lassign $s sx1 sy1 sx2 sy2
-            set net [expr {$i % 2 == 0 ? $drain : $source}]
-            incr i
-            if {$gate eq "-"} continue
-            set sx [snap_um [expr {($sx1 + $sx2) / 2.0 + $ox}]]
-            set sb [expr {$sy1 + $y}]
-            if {[lsearch $ground_source $net] >= 0} {
-                lappend grounded [list [expr {$sx1 + $ox}] [expr {$sx2 + $ox}] $sb]
-                continue
-            }
-            set k [lsearch $sd_order $net]
-            if {$k < 0} { error "net $net has no track in this row" }
-            set ty [lindex $track_y $k]
-            if {$mode eq "over"} {
-                # The via keeps to its strip, so that a shorter finger in the row still meets its track
-                set vy1 [expr {max($ty - $th/2, $sy1 + $y)}]
-                set vy2 [expr {min($ty + $th/2, $sy2 + $y)}]
-                if {$vy2 - $vy1 < 0.32} { error "a strip of $net misses its track" }
-                rect m1 [expr {$sx - 0.145}] $vy1 [expr {$sx + 0.145}] $vy2
-                rect via1 [expr {$sx - 0.13}] [expr {$vy1 + 0.03}] [expr {$sx + 0.13}] [expr {$vy2 - 0.03}]
-            } else {
-                rect m1 [expr {$sx1 + $ox}] [expr {$ty - 0.2}] [expr {$sx2 + $ox}] $sb
-                via1 $sx $ty 0.26 0.26
-            }
-            dict lappend span $net $sx
-        }
-    }
-    foreach net $sd_order ty $track_y {
-        if {![dict exists $span $net]} continue
-        set xs [dict get $span $net]
-        track $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty $th
-    }
-
-    # Gate straps and tracks
-    set gspan [dict create]
-    foreach c $cells {
-        lassign $c info gate drain source ox
-        if {$gate eq "-"} continue
-        set pads [dict get $info top]
-        set k [lsearch $top_order $gate]
-        if {$k < 0} { error "gate $gate has no track" }
-        set px1 1e9; set px2 -1e9; set py1 1e9; set py2 -1e9
-        foreach pad $pads {
-            set px1 [expr {min($px1, [lindex $pad 0] + $ox)}]
-            set px2 [expr {max($px2, [lindex $pad 2] + $ox)}]
-            set py1 [expr {min($py1, [lindex $pad 1] + $y)}]
-            set py2 [expr {max($py2, [lindex $pad 3] + $y)}]
-        }
-        set cx [expr {($px1 + $px2) / 2.0}]
-        rect m1 $px1 $py1 $px2 [expr {$py2 + 0.2}]
-        set ty [expr {$gate_top + 0.6 + $k * $pitch_gate + $gate_h/2}]
-        rect m1 [expr {$cx - 0.18}] $py1 [expr {$cx + 0.18}] [expr {$ty + 0.2}]
-        via1 $cx $ty 0.26 0.26
-        dict lappend gspan $gate $cx
-    }
-    foreach gate [dict keys $gspan] {
-        set xs [dict get $gspan $gate]
-        set ty [expr {$gate_top + 0.6 + [lsearch $top_order $gate] * $pitch_gate + $gate_h/2}]
-        track $gate [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty $gate_h
-    }
-
-    foreach g $grounded {
-        lassign $g gx1 gx2 gy
-        rect m1 $gx1 [expr {[dict get $result bottom] - 0.25}] $gx2 $gy
-    }
-
-    # Tap ring; dummies at the row ends are tied to it on m1
-    set ring_x1 [expr {$x0 - 1.3}]
-    set ring_x2 [expr {$x0 + $width + 1.3}]
-    set ring_y1 [expr {[dict get $result bottom] - 0.5}]
-    set ring_y2 [expr {[dict get $result top] + 0.5}]
-    foreach c $cells {
-        lassign $c info gate drain source ox
-        if {$gate ne "-"} continue
-        set strips [dict get $info strips]
-        set sx1 [expr {[lindex $strips 0 0] + $ox}]
-        set sx2 [expr {[lindex $strips end 2] + $ox}]
-        set sy [expr {([lindex $strips 0 1] + [lindex $strips 0 3]) / 2.0 + $y}]
-        set pad [lindex [dict get $info top] 0]
-        set py1 [expr {[lindex $pad 1] + $y}]
-        set py2 [expr {[lindex $pad 3] + $y}]
-        if {$ox < $row_x} {
-            rect m1 [expr {$ring_x1 + 0.25}] [expr {$sy - 0.5}] $sx2 [expr {$sy + 0.5}]
-            rect m1 [expr {$ring_x1 + 0.25}] $py1 [expr {[lindex $pad 2] + $ox}] [expr {$py2 + 0.2}]
-        } else {
-            rect m1 $sx1 [expr {$sy - 0.5}] [expr {$ring_x2 - 0.25}] [expr {$sy + 0.5}]
-            rect m1 [expr {[lindex $pad 0] + $ox}] $py1 [expr {$ring_x2 - 0.25}] [expr {$py2 + 0.2}]
-        }
-    }
-    dict set result ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]
-    return $result
-}
-
-proc pattern_units {pattern devices} {
-    set units {}
-    foreach letter [split $pattern ""] {
-        lappend units [dict get $devices $letter]
-    }
-    return $units
-}
-
-# Rows are measured in a scratch cell first, then drawn with their ring starting at ring_bottom
-set scratch_count 0
-proc measure_row {args} {
-    global top_cell trunk_taps scratch_count
-    set saved_taps $trunk_taps
-    set saved_top $top_cell
-    set top_cell scratch[incr scratch_count]
-    load $top_cell -silent
-    set result [mos_row 0 {*}$args]
-    set trunk_taps $saved_taps
-    set top_cell $saved_top
-    load $top_cell -silent
-    return $result
-}
-
-proc draw_row {ring_bottom args} {
-    set probe [measure_row {*}$args]
-    set y [snap_um [expr {$ring_bottom - [lindex [dict get $probe ring] 1]}]]
-    return [mos_row $y {*}$args]
-}
-
-proc ring_of {row} { return [dict get $row ring] }
-
 # A ring's m1 reaches a supply strap (m3) on an arm, with via1 and via2 side by side at the strap
 proc strap_arm {strap_x x2 y} {
     rect m1 [expr {$strap_x - 0.8}] [expr {$y - 0.8}] $x2 [expr {$y + 0.8}]
@@ -400,7 +179,7 @@ set switches [list \
     [list $n $off_w $switch_l 1 EN_B VLOCM VSS] \
     [list $n $off_w $switch_l 1 EN_B VBL VSS] \
     [list $n $off_w $switch_l 1 EN_B VBN VSS]]
-set row_switch [draw_row [expr {[channel_y SLO] + 1.2}] $switches below {RB IREF VRFCM VBT VLOCM VBL VBN} {EN EN_B} {VSS} 1.5]
+set row_switch [draw_row [expr {[channel_y SLO] + 1.2}] $switches below {RB IREF VRFCM VBT VLOCM VBL VBN} {EN EN_B} {} {VSS} 1.5]
 
 # Replicas and diodes: RF common mode, gm replica over a tail unit, LO common mode, VBL and VBN
 set replicas [list \
@@ -412,7 +191,7 @@ set replicas [list \
     [list $n $vbl_diode_w $vbl_diode_l 1 VBL VBL VSS] \
     [list $n $vbn_diode_w $vbn_diode_l 1 VBN VBN VSS]]
 set row_replica [draw_row [expr {[lindex [ring_of $row_switch] 3] - 0.5}] $replicas below \
-    {VRFCM SRF VBT XT VLOCM SLO VBL VBN} {VRFCM VBT VLOCM VBL VBN} {VSS} 1.5]
+    {VRFCM SRF VBT XT VLOCM SLO VBL VBN} {VRFCM VBT VLOCM VBL VBN} {} {VSS} 1.5]
 
 # Reference mirror: M0 (A, the diode), M1 (B) and M4 (C) in a common centroid between dummies
 set unit_w [expr {double($ref_w) / $ref_units}]
@@ -422,7 +201,7 @@ set reference [dict create \
     C [list $n $unit_w $ref_l 1 IREF VBP VSS] \
     X [list $n $unit_w $ref_l 1 - - -]]
 set row_reference [draw_row [expr {[lindex [ring_of $row_replica] 3] - 0.5}] \
-    [pattern_units XBCAACBX $reference] below {IREF PB VBP} {IREF} {VSS} 0.8]
+    [pattern_units XBCAACBX $reference] below {IREF PB VBP} {IREF} {} {VSS} 0.8]
 foreach row [list $row_switch $row_replica $row_reference] { tap_ring p [ring_of $row] {} }
 
 # PMOS mirror: M2 (A, the diode), M5 (B), M6 (C), M7 (D), M8 (E), M9 (F) in units of two fingers.
@@ -443,16 +222,16 @@ set well_gap 4.0
 # VBT takes a middle track, which a shorter M6 finger still reaches
 set mirror_tracks {PB VRFCM VBT VLOCM VBL VBN}
 set row_mirror1 [draw_row [expr {[lindex [ring_of $row_reference] 3] + $well_gap}] \
-    [pattern_units XDBDCAEDFDX $mirror] over $mirror_tracks {PB} {VDD}]
+    [pattern_units XDBDCAEDFDX $mirror] over $mirror_tracks {PB} {} {VDD}]
 set row_mirror2 [draw_row [expr {[lindex [ring_of $row_mirror1] 3] - 0.5}] \
-    [pattern_units XDFDEACDBDX $mirror] over $mirror_tracks {PB} {VDD}]
+    [pattern_units XDFDEACDBDX $mirror] over $mirror_tracks {PB} {} {VDD}]
 
 # VBP diode and the PMOS pull-ups
 set pullups [list \
     [list $p $vbp_w $vbp_l $vbp_nf VBP VBP VDD] \
     [list $p $pull_w $switch_l 1 EN PB VDD] \
     [list $p $pull_w $switch_l 1 EN VBP VDD]]
-set row_pullup [draw_row [expr {[lindex [ring_of $row_mirror2] 3] - 0.5}] $pullups below {VBP PB} {VBP EN} {VDD} 1.5]
+set row_pullup [draw_row [expr {[lindex [ring_of $row_mirror2] 3] - 0.5}] $pullups below {VBP PB} {VBP EN} {} {VDD} 1.5]
 foreach row [list $row_mirror1 $row_mirror2 $row_pullup] { tap_ring n [ring_of $row] {} }
 lassign [ring_of $row_mirror1] x1 y1 x2 y2
 rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {[lindex [ring_of $row_pullup] 3] + 0.4}]
