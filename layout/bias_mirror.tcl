@@ -253,11 +253,7 @@ set top_y [lindex [ring_of $row_pullup] 3]
 # Trunks and straps; the supply straps run the cell's height
 load $top_cell -silent
 foreach net [dict keys $trunk_taps] {
-    set ys [dict get $trunk_taps $net]
-    set x [dict get $trunk_x $net]
-    set w [dict get $trunk_w $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    lassign [trunk_span $net] x w y1 y2
     if {$net in {VDD VSS}} {
         set y1 0
         set y2 $top_y
@@ -270,22 +266,6 @@ foreach net [dict keys $trunk_taps] {
     }
 }
 
-select top cell
-flatten bias_mirror
-load bias_mirror -silent
-foreach entry $labels { text_label {*}$entry }
-select top cell
-puts "bias_mirror bbox [box values]"
-foreach entry $labels {
-    lassign $entry name layer x1 y1 x2 y2
-    puts "port $name $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]"
-}
-cd $out_dir
-save bias_mirror
-gds write bias_mirror.gds
-drc catchup
-drc check
-drc catchup
-puts "magic DRC [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+# One flat cell, then its labels
+write_cell bias_mirror $labels
 quit -noprompt

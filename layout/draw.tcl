@@ -494,3 +494,45 @@ proc largest {rects} {
     }
     return $best
 }
+
+# A trunk's x, width and the y span of its taps
+proc trunk_span {net} {
+    global trunk_x trunk_w trunk_taps
+    set ys [dict get $trunk_taps $net]
+    return [list [dict get $trunk_x $net] [dict get $trunk_w $net] \
+        [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]]
+}
+
+# The m1 heads of a resistor placed at (x, y), its top and bottom heads each sorted by x
+proc resistor_heads {info x y} {
+    set top {}
+    set bottom {}
+    foreach r [dict get $info m1] {
+        set r [list [expr {[lindex $r 0] + $x}] [expr {[lindex $r 1] + $y}] [expr {[lindex $r 2] + $x}] [expr {[lindex $r 3] + $y}]]
+        if {[lindex $r 1] > $y} { lappend top $r } else { lappend bottom $r }
+    }
+    return [list [lsort -real -index 0 $top] [lsort -real -index 0 $bottom]]
+}
+
+# The drawing flattened into one cell with its labels, saved as .mag and GDS and checked by Magic's DRC
+proc write_cell {name labels} {
+    global out_dir
+    select top cell
+    flatten $name
+    load $name -silent
+    foreach entry $labels { text_label {*}$entry }
+    select top cell
+    puts "$name bbox [box values]"
+    foreach entry $labels {
+        lassign $entry net layer x1 y1 x2 y2
+        puts "port $net $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]"
+    }
+    cd $out_dir
+    save $name
+    gds write $name.gds
+    drc catchup
+    drc check
+    drc catchup
+    puts "magic DRC [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+}

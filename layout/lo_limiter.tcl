@@ -33,14 +33,7 @@ source layout/draw.tcl
 proc resistor {kind w l segments x y {join top}} {
     set info [device_cell $kind [dict create w $w l [expr {double($l) / $segments}] nx $segments guard 0]]
     place $info $x $y
-    set top {}
-    set bottom {}
-    foreach r [dict get $info m1] {
-        set r [list [expr {[lindex $r 0] + $x}] [expr {[lindex $r 1] + $y}] [expr {[lindex $r 2] + $x}] [expr {[lindex $r 3] + $y}]]
-        if {[lindex $r 1] > $y} { lappend top $r } else { lappend bottom $r }
-    }
-    set top [lsort -real -index 0 $top]
-    set bottom [lsort -real -index 0 $bottom]
+    lassign [resistor_heads $info $x $y] top bottom
     set sides [expr {$join eq "top" ? {top bottom} : {bottom top}}]
     for {set i 0} {$i < $segments - 1} {incr i} {
         set heads [expr {[lindex $sides [expr {$i % 2}]] eq "top" ? $top : $bottom}]
@@ -295,11 +288,7 @@ lappend labels [list VLOCM m3 [expr {$east - 0.5}] [expr {$vlocm_y - 0.2}] [expr
 # Trunks
 load $top_cell -silent
 foreach net [dict keys $trunk_taps] {
-    set ys [dict get $trunk_taps $net]
-    set x [dict get $trunk_x $net]
-    set w [dict get $trunk_w $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    lassign [trunk_span $net] x w y1 y2
     rect m3 [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
 }
 
@@ -316,18 +305,5 @@ foreach net {OP ON} {
 }
 
 # One flat cell, then its labels
-select top cell
-flatten lo_limiter
-load lo_limiter -silent
-foreach entry $labels { text_label {*}$entry }
-select top cell
-puts "lo_limiter bbox [box values]"
-cd $out_dir
-save lo_limiter
-gds write lo_limiter.gds
-drc catchup
-drc check
-drc catchup
-puts "magic DRC [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+write_cell lo_limiter $labels
 quit -noprompt

@@ -207,14 +207,7 @@ proc resistor_chain {w l segments x ends} {
     set bbox [dict get $info bbox]
     set y [expr {$resistor_y - [lindex $bbox 1]}]
     place $info $x $y
-    set top {}
-    set bottom {}
-    foreach r [dict get $info m1] {
-        set r [list [expr {[lindex $r 0] + $x}] [expr {[lindex $r 1] + $y}] [expr {[lindex $r 2] + $x}] [expr {[lindex $r 3] + $y}]]
-        if {[lindex $r 1] > $y} { lappend top $r } else { lappend bottom $r }
-    }
-    set top [lsort -real -index 0 $top]
-    set bottom [lsort -real -index 0 $bottom]
+    lassign [resistor_heads $info $x $y] top bottom
     for {set i 0} {$i < $segments - 1} {incr i} {
         set heads [expr {$i % 2 == 0 ? $top : $bottom}]
         lassign [lindex $heads $i] ax1 ay1 ax2 ay2
@@ -321,11 +314,7 @@ rect via1 [expr {$amp_west - 0.13}] [expr {$vss_top - 0.5}] [expr {$amp_west + 0
 # Trunks
 load $top_cell -silent
 foreach net [dict keys $trunk_taps] {
-    set ys [dict get $trunk_taps $net]
-    set x [dict get $trunk_x $net]
-    set w [dict get $trunk_w $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    lassign [trunk_span $net] x w y1 y2
     rect m3 [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
     set index [expr {[lsearch $ports $net] + 1}]
     if {$index > 0 || $net in $probes} {
@@ -341,18 +330,5 @@ lassign [ring_of $row_load1] x1 y1 x2 y2
 lappend labels [list VDD m1 [expr {$x1 - 1.5}] [expr {$y1 + 3.0}] [expr {$x1 - 1.0}] [expr {$y1 + 3.5}] [expr {[lsearch $ports VDD] + 1}]]
 
 # One flat cell, then its labels
-select top cell
-flatten mixer_core
-load mixer_core -silent
-foreach entry $labels { text_label {*}$entry }
-select top cell
-puts "mixer_core bbox [box values]"
-cd $out_dir
-save mixer_core
-gds write mixer_core.gds
-drc catchup
-drc check
-drc catchup
-puts "magic DRC [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+write_cell mixer_core $labels
 quit -noprompt
