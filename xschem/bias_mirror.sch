@@ -6,13 +6,13 @@ S {}
 E {}
 T {Bias: mirrors from IREF, replica common modes, VDD/2 reference, power-down switches} -560 -560 0 0 0.3 0.3 {}
 T {Every branch runs 50 uA but the LO one (200 uA). EN low dumps IREF to VSS and parks each bias at its off rail.} -560 -520 0 0 0.2 0.2 {}
-T {Master diode: VBN unit, W=5 L=0.5 at 50 uA} -560 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -150 0 0 {name=M0 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Master diode: W=5 L=0.5 at 50 uA, in two fingers like M1 and M4 for their common centroid} -560 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -150 0 0 {name=M0 L=0.5 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -180 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -420 -150 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} -380 -120 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 -150 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -150 0 0 {name=M1 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -150 0 0 {name=M1 L=0.5 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -180 0 1 {name=l5 lab=PB}
 C {lab_pin.sym} -220 -150 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} -180 -120 0 1 {name=l7 lab=VSS}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -430 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 20 -370 0 1 {name=l15 lab=VBP}
 C {lab_pin.sym} 20 -400 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M4 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M4 L=0.5 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l17 lab=VBP}
 C {lab_pin.sym} -20 -150 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 20 -120 0 1 {name=l19 lab=VSS}
