@@ -22,6 +22,18 @@ proc merge::is_mos {model} {
     return [regexp {^sky130_fd_pr__[np]fet_} $model]
 }
 
+# A SPICE number with its scale suffix (Magic writes large perimeters as 1.63554k)
+proc merge::number {text} {
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])$} $text -> mantissa suffix]} {
+        return {}
+    }
+    set scale [dict get {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
+    return [expr {$mantissa * $scale}]
+}
+
 # Parses one MOS instance line into a dict
 proc merge::parse_mos {line} {
     set words [regexp -all -inline {\S+} $line]
@@ -36,7 +48,8 @@ proc merge::parse_mos {line} {
             error "merge: unreadable parameter '$word' in: $line"
         }
         set key [string tolower $key]
-        if {![string is double -strict $value]} {
+        set value [number $value]
+        if {$value eq {}} {
             error "merge: parameter $key is not a number in: $line"
         }
         dict set values $key $value

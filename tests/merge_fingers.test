@@ -53,6 +53,11 @@ test merge-passes-the-rest {resistors and capacitors are copied unchanged} -body
     list [device_line $text X4] [device_line $text Cw0] [llength [regexp -all -inline -line {^X} $text]]
 } -result {{X4 A G B VSS sky130_fd_pr__res_high_po_0p35 l=3.5  mult=1} {Cw0 A VSS 1.5e-15} 4}
 
+test merge-suffix {values with a scale suffix are read as numbers and summed} -body {
+    set line [device_line [merge::netlist [read_case fingers_suffix.spice]] X0]
+    list [value_of $line ps] [value_of $line as] [value_of $line w]
+} -result {1637.54 244.794 10}
+
 test merge-garbled {a parameter that is no number fails} -body {
     merge::netlist [read_case fingers_garbled.spice]
 } -returnCodes error -match glob -result {*not a number*}

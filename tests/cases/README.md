@@ -5,7 +5,8 @@ make_loopgain_cases.tcl (`tclsh tests/cases/make_loopgain_cases.tcl tests/cases`
 split into the two injections, plus a garbled table and one with a missing column. The table_* files
 are typed by hand. The fingers_* netlists, also typed by hand, feed tests/merge_fingers.test: two
 devices of two fingers each (one finger drawn the other way round), with a resistor, a capacitor and a
-continuation line, plus a garbled parameter and a device with no width.
+continuation line, plus a garbled parameter, a device with no width, and two dummy fingers whose
+source perimeter carries a scale suffix (1.63554k), as Magic writes it for a large ground net.
 
 The route_* files feed tests/route_violations.test. route_drc_four.rpt is the detailed router's report
 after its first pass on the sequencer (four violations), route_drc_spaced.rpt the older indented form
