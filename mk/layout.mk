@@ -3,11 +3,11 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Drawn cells, each by its own script layout/CELL.tcl
-LAYOUT_CELLS := mixer_core bias_mirror
+LAYOUT_CELLS := mixer_core bias_mirror mixer_analog
 
 .PHONY: layout extract
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.mag) doc/mixer_core_layout.png
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag) doc/mixer_core_layout.png doc/mixer_analog_layout.png
 
 # The netlists the benches simulate: Magic's extraction with each device's fingers merged
 extract: $(LAYOUT_CELLS:%=build/merged/%.spice)
@@ -24,8 +24,14 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@grep -q '^magic DRC 0$$' build/layout/$*.log || (grep '^DRC\|^magic DRC\|rror' build/layout/$*.log; exit 1)
 	@test -s $@
 
+# The analog level places the leaves as they are saved
+build/layout/mixer_analog.mag: build/layout/mixer_core.mag build/layout/lo_limiter.mag build/layout/bias_mirror.mag
+
 doc/mixer_core_layout.png: build/layout/mixer_core.mag layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds $@
+
+doc/mixer_analog_layout.png: build/layout/mixer_analog.mag layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_analog.gds $@
 
 # Every configuration simulates the drawn cells
 signoff: $(LAYOUT_CELLS:%=build/layout/%.mag) $(LAYOUT_CELLS:%=build/merged/%.spice)

@@ -1,0 +1,594 @@
+# Analog level layout: core, LO limiter, bias block, RF gate bias and enable inverters as one cell
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_analog.tcl
+
+set out_dir build/layout
+set device_dir $out_dir/devices/mixer_analog
+set top_cell mixer_analog_placed
+source layout/draw.tcl
+addpath $out_dir
+
+set ports {VDD VSS RFP RFN LOP LON IFP IFN IREF BIAS_EN LO_EN IF_EN}
+
+# Floorplan
+# The limiter sits under the core on its axis; the gap between them holds the RF gate bias and the
+# m3 lines that pass under the LO lines
+set gap 6.0
+set gap_vbt 1.1
+set gap_res 2.5
+set gap_vrfcm 4.0
+set rf_x 2.6
+set rf_w 1.6
+set lo_w 0.5
+set if_x 14.75
+set track_pitch 1.0
+set track_w 0.52
+set line_w 0.5
+set bias_y -10.0
+# limiter supply bridges: net and the heights they span
+set limiter_bridges {VSS 41.0 45.6 VDD 34.5 39.2}
+
+# Leaf cells as saved by their own scripts: bounding box, port labels and the metal under them
+proc layer_group {layer} {
+    switch $layer {
+        metal1 { return {metal1 viali via1} }
+        metal2 { return {metal2 via1 via2} }
+        metal3 { return {metal3 via2 via3} }
+        metal4 { return {metal4 via3 via4} }
+        metal5 { return {metal5 via4} }
+    }
+    return $layer
+}
+
+proc leaf {name} {
+    global out_dir
+    set path $out_dir/$name.mag
+    load $name -silent
+    select top cell
+    set bbox {}
+    foreach v [box values] { lappend bbox [expr {$v * 0.005}] }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    if {[regexp {\nmagscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set pins [dict create]
+    set rects [dict create]
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend rects $layer [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
+        } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> label_layer a b c d net]} {
+            dict lappend pins $net [list $label_layer [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
+        }
+    }
+    set shapes [dict create]
+    foreach metal {metal1 metal2 metal3 metal4 metal5} {
+        set group {}
+        foreach type [layer_group $metal] {
+            if {[dict exists $rects $type]} { lappend group {*}[dict get $rects $type] }
+        }
+        dict set shapes $metal $group
+    }
+    return [dict create name $name bbox $bbox pins $pins shapes $shapes origin {0 0}]
+}
+
+proc place_leaf {info x y} {
+    place $info $x $y
+    dict set info origin [list $x $y]
+    return $info
+}
+
+# The metal through a port label's centre, in top-cell um: {layer x1 y1 x2 y2}, where x1 and x2
+# are the extent of the connected tiles along the horizontal through the centre, y1 and y2 along
+# the vertical
+proc walk {rects along at from} {
+    set lo $from
+    set hi $from
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            if {$along eq "x"} {
+                if {$at < $y1 || $at > $y2} continue
+                set a $x1; set b $x2
+            } else {
+                if {$at < $x1 || $at > $x2} continue
+                set a $y1; set b $y2
+            }
+            if {$a <= $hi + 1e-6 && $b >= $lo - 1e-6 && ($a < $lo - 1e-6 || $b > $hi + 1e-6)} {
+                set lo [expr {min($lo, $a)}]
+                set hi [expr {max($hi, $b)}]
+                set changed 1
+            }
+        }
+    }
+    return [list $lo $hi]
+}
+
+proc pin {info net {index 0}} {
+    lassign [dict get $info origin] ox oy
+    set label [lindex [dict get [dict get $info pins] $net] $index]
+    lassign $label layer x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set rects [dict get [dict get $info shapes] $layer]
+    lassign [walk $rects x $cy $cx] x1 x2
+    lassign [walk $rects y $cx $cy] y1 y2
+    return [list $layer [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]]
+}
+
+proc label_at {info net} {
+    lassign [dict get $info origin] ox oy
+    lassign [lindex [dict get [dict get $info pins] $net] 0] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {($y1 + $y2) / 2.0 + $oy}]]
+}
+
+proc pin_x {info net} { lassign [pin $info $net] layer x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
+proc pin_y {info net} { lassign [pin $info $net] layer x1 y1 x2 y2; return [expr {($y1 + $y2) / 2.0}] }
+
+# Lines and via stacks
+proc hline {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+
+proc via4 {x y} {
+    set x [snap_um $x]
+    set y [snap_um $y]
+    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        switch $level {
+            1 { via1 $x $y }
+            2 { via2 $x $y }
+            3 { via3 $x $y }
+            4 { via4 $x $y }
+        }
+    }
+}
+
+# Via arrays over an area: the cut layer fills the box and both metals surround it
+proc via_area {level x1 y1 x2 y2} {
+    set margin [dict get {1 0.03 2 0.05 3 0.06 4 0.0} $level]
+    set metals [dict get {1 {m1 m2} 2 {m2 m3} 3 {m3 m4} 4 {m4 m5}} $level]
+    foreach metal $metals {
+        set m [expr {$metal eq "m5" ? 0.12 : $margin}]
+        rect $metal [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    }
+    rect [dict get {1 via1 2 via2 3 via3 4 via4} $level] $x1 $y1 $x2 $y2
+}
+
+proc stack_area {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level < $to} {incr level} { via_area $level $x1 $y1 $x2 $y2 }
+}
+
+set labels {}
+proc port_label {net layer x1 y1 x2 y2} {
+    global labels ports
+    lappend labels [list $net $layer $x1 $y1 $x2 $y2 [expr {[lsearch $ports $net] + 1}]]
+}
+
+# Placement
+set core [leaf mixer_core]
+set limiter [leaf lo_limiter]
+set bias [leaf bias_mirror]
+
+load $top_cell -silent
+set core [place_leaf $core 0 0]
+lassign [dict get $core bbox] core_x1 core_y1 core_x2 core_y2
+lassign [dict get $limiter bbox] lim_x1 lim_y1 lim_x2 lim_y2
+set limiter_top [expr {$core_y1 - $gap}]
+set limiter [place_leaf $limiter 0 [expr {$limiter_top - $lim_y2}]]
+set lim_y0 [expr {$limiter_top - $lim_y2}]
+
+# Channel of vertical m3 tracks between the core and the bias block
+set channel_nets {VBT VRFCM VBL VLOCM VREF CLAMP_B}
+set channel_x0 [expr {max($core_x2, $lim_x2) + 1.0}]
+set track_x [dict create]
+set k 0
+foreach net $channel_nets {
+    dict set track_x $net [expr {$channel_x0 + $track_w / 2 + $k * $track_pitch}]
+    incr k
+}
+set bias_x [snap_um [expr {$channel_x0 + [llength $channel_nets] * $track_pitch + 1.5}]]
+set bias [place_leaf $bias $bias_x $bias_y]
+lassign [dict get $bias bbox] bias_x1 bias_y1 bias_x2 bias_y2
+set bias_top [expr {$bias_y + $bias_y2}]
+set bias_east [expr {$bias_x + $bias_x2}]
+
+# Track spans, drawn at the end
+set track_span [dict create]
+proc track_pin {net y} {
+    global track_span
+    dict lappend track_span $net $y
+}
+
+# A horizontal m4 line from a channel track to x at y, with via3 onto the track
+proc to_track {net x y {via_at_end 1}} {
+    global track_x line_w
+    set tx [dict get $track_x $net]
+    hline m4 [expr {min($x, $tx) - 0.26}] [expr {max($x, $tx) + 0.26}] $y $line_w
+    via3 $tx $y
+    if {$via_at_end} { via3 $x $y }
+    track_pin $net $y
+}
+
+# Core trunks reached on m4 from the east, each at its own height
+proc core_trunk {net} {
+    global core
+    lassign [pin $core $net] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+}
+
+# LO: straight m4 lines from the limiter's output plates to the quad-gate trunks
+set lo_y [expr {[lindex [core_trunk LOP_I] 1] + 0.36}]
+foreach net {LOP_I LON_I} {
+    lassign [pin $limiter $net] layer x1 y1 x2 y2
+    lassign [label_at $limiter $net] px
+    set tx [lindex [core_trunk $net] 0]
+    set jog [expr {$limiter_top + 1.0}]
+    vline m4 $px [expr {$y2 - 0.5}] [expr {$jog + $lo_w/2}] $lo_w
+    hline m4 [expr {min($px, $tx) - $lo_w/2}] [expr {max($px, $tx) + $lo_w/2}] $jog $lo_w
+    vline m4 $tx [expr {$jog - $lo_w/2}] [expr {$lo_y + 0.26}] $lo_w
+    via3 $tx $lo_y
+    port_label $net m4 [expr {$tx - 0.2}] [expr {$jog + 1.0}] [expr {$tx + 0.2}] [expr {$jog + 1.4}]
+}
+
+# RF: the pair on m5 up the limiter's central column, out to the RF trunks at the bottom of their span
+set rf_y [expr {max([lindex [core_trunk RFP] 1], [lindex [core_trunk RFN] 1]) + 0.8}]
+set cell_bottom [expr {min($lim_y0 + $lim_y1, $core_y1)}]
+foreach net {RFP RFN} side {-1 1} {
+    set x [expr {$side * $rf_x}]
+    set tx [lindex [core_trunk $net] 0]
+    vline m5 $x $cell_bottom [expr {$rf_y + $rf_w/2}] $rf_w
+    hline m5 [expr {min($x, $tx) - $rf_w/2}] [expr {max($x, $tx) + $rf_w/2}] $rf_y $rf_w
+    via3 $tx $rf_y
+    via4 $tx $rf_y
+    port_label $net m5 [expr {$x - 0.4}] $cell_bottom [expr {$x + 0.4}] [expr {$cell_bottom + 0.8}]
+}
+
+# LO inputs: the limiter's own input plates at the south edge
+foreach net {LOP LON} {
+    lassign [pin $limiter $net] layer
+    lassign [label_at $limiter $net] x y
+    port_label $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# RF gate bias: a 10 kohm resistor each side, across the gap, from VRFCM at its outer head to its
+# RF line at the inner one
+set rbias [device_cell sky130_fd_pr__res_high_po_0p35 [dict create l 9 guard 0]]
+set res_y [expr {$core_y1 - $gap_res}]
+set vbt_y [expr {$core_y1 - $gap_vbt}]
+set vrfcm_y [expr {$core_y1 - $gap_vrfcm}]
+lassign [dict get $rbias bbox] rb_x1 rb_y1 rb_x2 rb_y2
+set res_len [expr {$rb_y2 - $rb_y1}]
+set head [lindex [lsort -real -index 3 [dict get $rbias m1]] end]
+set head_in [expr {$rb_y2 - [lindex $head 3]}]
+set head_len [expr {[lindex $head 3] - [lindex $head 1]}]
+set inner_x 3.0
+foreach net {RFP RFN} side {-1 1} {
+    # rotated to lie along x; inner head centre at side * inner_x
+    set near [expr {$inner_x - $head_in - $head_len / 2.0}]
+    set x1 [snap_um [expr {$side > 0 ? $near : -($near + $res_len)}]]
+    load $top_cell -silent
+    box values ${x1}um [snap_um [expr {$res_y - ($rb_x2 - $rb_x1) / 2.0}]]um ${x1}um [snap_um [expr {$res_y - ($rb_x2 - $rb_x1) / 2.0}]]um
+    getcell [dict get $rbias name] 90
+    set inner [expr {$side * $inner_x}]
+    set outer [expr {$side * ($inner_x + $res_len - 2 * $head_in - $head_len)}]
+    via1 $inner $res_y
+    hline m2 [expr {min($inner, $side * $rf_x) - 0.25}] [expr {max($inner, $side * $rf_x) + 0.25}] $res_y 0.5
+    stack [expr {$side * $rf_x}] $res_y 2 5
+    via1 $outer $res_y
+    vline m2 $outer [expr {$vrfcm_y - 0.25}] [expr {$res_y + 0.16}] 0.32
+    via2 $outer $vrfcm_y
+    if {$side < 0} { set vrfcm_west $outer }
+}
+
+# Gap lines on m3, under the LO lines, then up to m4 at the channel's edge
+set gap_east [expr {$channel_x0 - 0.6}]
+hline m3 [expr {$vrfcm_west - 0.3}] [dict get $track_x VRFCM] $vrfcm_y $line_w
+track_pin VRFCM $vrfcm_y
+lassign [core_trunk VBT] vbt_x vbt_y1 vbt_y2
+hline m3 [expr {$vbt_x - 0.5}] [dict get $track_x VBT] $vbt_y $line_w
+vline m3 $vbt_x [expr {$vbt_y - $line_w/2}] [expr {$vbt_y1 + 0.5}] 1.0
+track_pin VBT $vbt_y
+
+# Bias lines: the bias block's trunks at its west edge, reached on m4
+proc bias_trunk {net} {
+    global bias
+    lassign [pin $bias $net] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+}
+
+# Lines straight across to the core where both trunks share a height
+foreach {net y} {VBP 63.3 VBN 72.0} {
+    lassign [bias_trunk $net] bx by1 by2
+    lassign [core_trunk $net] cx cy1 cy2
+    if {$y < max($by1, $cy1) + 0.4 || $y > min($by2, $cy2) - 0.4} { error "$net: no common height at $y" }
+    hline m4 [expr {$cx - 0.26}] [expr {$bx + 0.26}] $y $line_w
+    via3 $cx $y
+    via3 $bx $y
+    lappend labels [list $net m4 [expr {$cx + 1.0}] [expr {$y - 0.2}] [expr {$cx + 1.4}] [expr {$y + 0.2}] 0]
+}
+
+# Bias lines through the channel
+foreach {net y} {VBT 26.0 VRFCM 27.0 VBL 28.0 VLOCM 29.0} {
+    lassign [bias_trunk $net] bx by1 by2
+    to_track $net $bx $y
+}
+lassign [bias_trunk VREF] bx by1 by2
+to_track VREF $bx [expr {$by2 - 0.9}]
+lassign [core_trunk VREF] cx cy1 cy2
+to_track VREF $cx 112.0
+
+# Limiter bias and enables at its east edge
+foreach net {VBL VLOCM} {
+    lassign [pin $limiter $net] layer x1 y1 x2 y2
+    lassign [label_at $limiter $net] lx y
+    to_track $net [expr {$x2 - 0.3}] $y [expr {$layer eq "metal3"}]
+}
+
+# VCMFB and VSTEER joined on m4 inside the core
+lassign [core_trunk VCMFB] x1
+lassign [core_trunk VSTEER] x2
+hline m4 [expr {$x1 - 0.26}] [expr {$x2 + 0.26}] 74.5 $line_w
+via3 $x1 74.5
+via3 $x2 74.5
+lappend labels [list VCMFB m4 [expr {$x1 + 2.0}] 74.3 [expr {$x1 + 2.4}] 74.7 0]
+
+# IF: m5 lines from the top of the IF trunks to the north edge
+set if_y 121.4
+set cell_top $core_y2
+foreach net {IFP IFN} side {-1 1} {
+    lassign [core_trunk $net] tx
+    set x [expr {$side * $if_x}]
+    via3 $tx $if_y
+    hline m4 [expr {min($tx, $x) - 0.26}] [expr {max($tx, $x) + 0.26}] $if_y 0.52
+    via4 $x $if_y
+    vline m5 $x [expr {$if_y - 0.8}] $cell_top $rf_w
+    port_label $net m5 [expr {$x - 0.4}] [expr {$cell_top - 0.8}] [expr {$x + 0.4}] $cell_top
+}
+
+# Enable inverters: kit cells in short rows between kit tap cells, each pair an inverter and the
+# buffer of its output
+set inv_cell [dict create name sky130_fd_sc_hd__inv_1 bbox {0 0 1.38 2.72}]
+set tap_cell [dict create name sky130_fd_sc_hd__tapvpwrvgnd_1 bbox {0 0 0.46 2.72}]
+
+# Kit cells are placed after the flattening, so that they keep their own layout and marker layers
+set kit_cells {}
+proc place_kit {info x y} {
+    global kit_cells
+    lappend kit_cells [list [dict get $info name] $x $y]
+}
+
+# A row of pairs from (x, y); per pair the input, the inner net and the output, as m2 pads on via1
+proc inverter_row {x y count} {
+    global inv_cell tap_cell
+    set pairs {}
+    set cx $x
+    for {set i 0} {$i < $count} {incr i} {
+        place_kit $tap_cell $cx $y
+        set cx [expr {$cx + 0.46}]
+        place_kit $inv_cell $cx $y
+        place_kit $inv_cell [expr {$cx + 1.38}] $y
+        # A at (0.485, 1.195) and Y at (0.935, 1.19) of each inverter, on local interconnect
+        set a1 [expr {$cx + 0.485}]
+        set y1 [expr {$cx + 0.935}]
+        set a2 [expr {$cx + 1.865}]
+        set y2 [expr {$cx + 2.315}]
+        set py [expr {$y + 1.195}]
+        foreach px [list $a1 $y1 $a2 $y2] {
+            rect viali [expr {$px - 0.085}] [expr {$py - 0.085}] [expr {$px + 0.085}] [expr {$py + 0.085}]
+        }
+        rect m1 [expr {$y1 - 0.145}] [expr {$py - 0.145}] [expr {$a2 + 0.145}] [expr {$py + 0.145}]
+        set mid [expr {$cx + 1.42}]
+        via1 $a1 $py
+        via1 $mid $py
+        via1 $y2 $py
+        lappend pairs [list $a1 $mid $y2]
+        set cx [expr {$cx + 2.76}]
+    }
+    place_kit $tap_cell $cx $y
+    return [dict create pairs $pairs y $y x1 $x x2 [expr {$cx + 0.46}]]
+}
+
+# An m2 stub from a row pin to height y, then up to m4
+proc stub {x y_from y_to} {
+    vline m2 $x [expr {min($y_from, $y_to) - 0.16}] [expr {max($y_from, $y_to) + 0.16}] 0.32
+    via2 $x $y_to
+    via3 $x $y_to
+}
+
+# Bias and IF pairs above the bias block, on its supply straps
+set cell_east [expr {$bias_east + 3.0}]
+set row_y [expr {$bias_top + 1.6}]
+set row [inverter_row $bias_x $row_y 2]
+lassign [lindex [dict get $row pairs] 0] bias_a bias_mid bias_out
+lassign [lindex [dict get $row pairs] 1] if_a if_mid if_out
+set pin_y [expr {$row_y + 1.195}]
+
+# BIAS_ON to the core's EN and the bias block's EN; BIAS_OFF to both EN_B
+lassign [core_trunk EN] en_x
+lassign [pin $bias EN] layer x1 y1 x2 en_top
+set bias_en_x [expr {($x1 + $x2) / 2.0}]
+stub $bias_out $pin_y 104.5
+hline m4 [expr {$en_x - 0.26}] [expr {$bias_en_x + 0.26}] 104.5 $line_w
+via3 $en_x 104.5
+via3 $bias_en_x 104.5
+vline m3 $bias_en_x [expr {$en_top - 0.5}] [expr {104.5 + 0.26}] 0.8
+lappend labels [list BIAS_ON m4 [expr {$en_x + 2.0}] 104.3 [expr {$en_x + 2.4}] 104.7 0]
+
+lassign [core_trunk EN_B] enb_x
+lassign [pin $bias EN_B] layer x1 enb_y1 enb_x2 enb_y2
+set enb_y [expr {($enb_y1 + $enb_y2) / 2.0}]
+set east_x [expr {$bias_east + 1.1}]
+stub $bias_mid $pin_y 105.5
+hline m4 [expr {$enb_x - 0.26}] [expr {$east_x + 0.26}] 105.5 $line_w
+via3 $enb_x 105.5
+via3 $east_x 105.5
+vline m3 $east_x [expr {$enb_y - 0.25}] [expr {105.5 + 0.26}] $line_w
+hline m3 [expr {$enb_x2 - 0.4}] $east_x $enb_y $line_w
+lappend labels [list BIAS_OFF m4 [expr {$enb_x + 2.0}] 105.3 [expr {$enb_x + 2.4}] 105.7 0]
+
+# CLAMP straight to its pad; CLAMP_B down the channel to its own
+lassign [core_trunk CLAMP] clamp_x clamp_y1 clamp_y2
+set clamp_y [expr {($clamp_y1 + $clamp_y2) / 2.0}]
+stub $if_mid $pin_y $clamp_y
+hline m4 [expr {$clamp_x - 0.26}] [expr {$if_mid + 0.26}] $clamp_y $line_w
+via3 $clamp_x $clamp_y
+lappend labels [list CLAMP m4 [expr {$clamp_x + 2.0}] [expr {$clamp_y - 0.2}] [expr {$clamp_x + 2.4}] [expr {$clamp_y + 0.2}] 0]
+lassign [core_trunk CLAMP_B] clampb_x clampb_y1 clampb_y2
+set clampb_y [expr {($clampb_y1 + $clampb_y2) / 2.0}]
+stub $if_out $pin_y 106.5
+to_track CLAMP_B $if_out 106.5 0
+to_track CLAMP_B $clampb_x $clampb_y
+lappend labels [list CLAMP_B m4 [expr {$clampb_x + 2.0}] [expr {$clampb_y - 0.2}] [expr {$clampb_x + 2.4}] [expr {$clampb_y + 0.2}] 0]
+
+# Enables from the east edge
+stub $bias_a $pin_y 108.5
+hline m4 [expr {$bias_a - 0.26}] $cell_east 108.5 $line_w
+port_label BIAS_EN m4 [expr {$cell_east - 0.8}] 108.3 $cell_east 108.7
+stub $if_a $pin_y 110.5
+hline m4 [expr {$if_a - 0.26}] $cell_east 110.5 $line_w
+port_label IF_EN m4 [expr {$cell_east - 0.8}] 110.3 $cell_east 110.7
+
+# Row supplies from the tops of the bias block's straps
+lassign [pin $bias VSS] layer x1 y1 x2 vss_top
+lassign [pin $bias VDD] layer x1 y1 x2 vdd_top
+rect m3 $bias_x [expr {$vss_top - 0.5}] [expr {$bias_x + 2.5}] [expr {$row_y + 0.3}]
+rect m3 [expr {$bias_x + 3.0}] [expr {$vdd_top - 0.5}] [expr {$bias_x + 5.5}] [expr {$row_y + 2.9}]
+foreach {x y} [list [expr {$bias_x + 0.23}] $row_y [expr {$bias_x + 3.45}] [expr {$row_y + 2.72}]] {
+    via_area 1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
+    via_area 2 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+}
+
+# IREF to the east edge
+lassign [bias_trunk IREF] iref_x
+hline m4 [expr {$iref_x - 0.26}] $cell_east 45.0 $line_w
+via3 $iref_x 45.0
+port_label IREF m4 [expr {$cell_east - 0.8}] 44.8 $cell_east 45.2
+
+# LO pair beside the limiter's enables, under the bias block
+lassign [pin $limiter EN] en_layer x1 y1 lim_en_x2 y2
+lassign [label_at $limiter EN] lx lim_en_y
+lassign [pin $limiter EN_B] enb_layer x1 y1 lim_enb_x2 y2
+lassign [label_at $limiter EN_B] lx lim_enb_y
+set lo_row_y [snap_um [expr {($lim_en_y + $lim_enb_y) / 2.0 - 1.36}]]
+set lo_row [inverter_row $bias_x $lo_row_y 1]
+lassign [lindex [dict get $lo_row pairs] 0] lo_a lo_mid lo_out
+set lo_pin_y [expr {$lo_row_y + 1.195}]
+stub $lo_out $lo_pin_y $lim_en_y
+hline m4 [expr {$lim_en_x2 - 0.3}] [expr {$lo_out + 0.26}] $lim_en_y $line_w
+if {$en_layer eq "metal3"} { via3 [expr {$lim_en_x2 - 0.3}] $lim_en_y }
+lappend labels [list LO_ON m4 [expr {$lo_out - 2.4}] [expr {$lim_en_y - 0.2}] [expr {$lo_out - 2.0}] [expr {$lim_en_y + 0.2}] 0]
+stub $lo_mid $lo_pin_y $lim_enb_y
+hline m4 [expr {$lim_enb_x2 - 0.3}] [expr {$lo_mid + 0.26}] $lim_enb_y $line_w
+if {$enb_layer eq "metal3"} { via3 [expr {$lim_enb_x2 - 0.3}] $lim_enb_y }
+lappend labels [list LO_OFF m4 [expr {$lo_mid - 2.4}] [expr {$lim_enb_y - 0.2}] [expr {$lo_mid - 2.0}] [expr {$lim_enb_y + 0.2}] 0]
+set lo_en_y [expr {$lo_row_y - 1.5}]
+stub $lo_a $lo_pin_y $lo_en_y
+hline m4 [expr {$lo_a - 0.26}] $cell_east $lo_en_y $line_w
+port_label LO_EN m4 [expr {$cell_east - 0.8}] [expr {$lo_en_y - 0.2}] $cell_east [expr {$lo_en_y + 0.2}]
+
+# LO row supplies: VGND dropped below the row to a stack under the VSS strap, VPWR carried east
+# along its rail to one under the VDD strap
+set gnd_x [expr {$bias_x + 0.23}]
+via1 $gnd_x $lo_row_y
+vline m2 [expr {$gnd_x - 0.03}] [expr {$lo_row_y - 3.2}] $lo_row_y 0.32
+stack [expr {$bias_x + 0.1}] [expr {$lo_row_y - 2.95}] 2 5
+set pwr_x [expr {[dict get $lo_row x2] + 1.3}]
+rect m1 [expr {[dict get $lo_row x2] - 0.2}] [expr {$lo_row_y + 2.48}] [expr {$pwr_x + 0.2}] [expr {$lo_row_y + 2.96}]
+stack $pwr_x [expr {$lo_row_y + 2.72}] 1 5
+
+# Supplies
+# VSS leaves the tail ring's side straps on m3 (west to the core's own riser, east to a via field)
+# and runs on an m5 plate to the VSS strap; VDD reaches the load rings' wide straps through via
+# stacks under an m5 plate across the core. Both straps run down to the limiter.
+set vss_main [list [expr {$bias_x - 5.0}] $cell_bottom [expr {$bias_x + 1.3}] 47.4]
+set vdd_main [list [expr {$bias_x + 2.9}] $cell_bottom [expr {$bias_x + 9.0}] 60.5]
+rect m5 {*}$vss_main
+rect m5 {*}$vdd_main
+
+foreach side {-1 1} {
+    set inner [expr {$side * 21.95}]
+    set outer [expr {$side * 24.6}]
+    stack_area [expr {min($inner, $outer)}] 0.8 [expr {max($inner, $outer)}] 14.0 1 3
+}
+rect m3 -37.2 0.65 -21.9 14.15
+rect m3 21.9 0.65 46.0 14.15
+stack_area 26.0 1.0 45.0 13.8 3 5
+rect m5 25.88 0.65 [lindex $vss_main 0] 14.15
+
+foreach side {-1 1} {
+    set inner [expr {$side * 41.2}]
+    set outer [expr {$side * 43.7}]
+    stack_area [expr {min($inner, $outer)}] 54.9 [expr {max($inner, $outer)}] 59.4 1 5
+}
+foreach x {-30 -22 -6 6 22 30} {
+    stack_area [expr {$x - 1.0}] 52.35 [expr {$x + 1.0}] 54.4 1 5
+}
+rect m5 -44.0 50.5 [lindex $vdd_main 2] 60.5
+
+# Bias block straps under the plates
+via_area 3 [expr {$bias_x + 0.1}] [expr {$bias_y + 1.0}] [expr {$bias_x + 2.4}] [expr {$bias_y + 9.0}]
+via_area 4 [expr {$bias_x - 1.0}] [expr {$bias_y + 1.0}] [expr {$bias_x + 1.18}] [expr {$bias_y + 9.0}]
+stack_area [expr {$bias_x + 3.1}] 51.0 [expr {$bias_x + 5.4}] 59.0 3 5
+
+# Limiter straps, bridged on m4 to the main straps
+proc bridge {net y1 y2} {
+    global limiter vss_main vdd_main
+    lassign [pin $limiter $net] layer x1 sy1 x2 sy2
+    set main [expr {$net eq "VSS" ? $vss_main : $vdd_main}]
+    via_area 3 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] $y2
+    rect m4 $x1 [expr {$y1 - 0.06}] [expr {[lindex $main 2] - 0.1}] [expr {$y2 + 0.06}]
+    via_area 4 [expr {[lindex $main 0] + 0.2}] $y1 [expr {[lindex $main 2] - 0.2}] $y2
+}
+foreach {net y1 y2} $limiter_bridges {
+    bridge $net [expr {$y1 + [lindex [dict get $limiter origin] 1]}] [expr {$y2 + [lindex [dict get $limiter origin] 1]}]
+}
+
+port_label VSS m5 {*}$vss_main
+port_label VDD m5 {*}$vdd_main
+
+# Channel tracks
+dict for {net ys} $track_span {
+    set x [dict get $track_x $net]
+    vline m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.26}] [expr {[tcl::mathfunc::max {*}$ys] + 0.26}] $track_w
+}
+
+# Inner nets named as in the schematic
+foreach net {VBT VRFCM VBL VLOCM VREF} {
+    set x [dict get $track_x $net]
+    set ys [dict get $track_span $net]
+    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    lappend labels [list $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] 0]
+}
+
+# One flat cell, then its labels
+load $top_cell -silent
+select top cell
+flatten -nolabels mixer_analog
+load mixer_analog -silent
+foreach entry $kit_cells {
+    lassign $entry name x y
+    box values [snap_um $x]um [snap_um $y]um [snap_um $x]um [snap_um $y]um
+    getcell $name
+}
+foreach entry $labels { text_label {*}$entry }
+select top cell
+puts "mixer_analog bbox [box values]"
+cd $out_dir
+save mixer_analog
+gds write mixer_analog.gds
+drc catchup
+drc check
+drc catchup
+puts "magic DRC [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+quit -noprompt
