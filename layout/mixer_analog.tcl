@@ -23,7 +23,6 @@ set if_x 14.75
 set track_pitch 1.0
 set track_w 0.52
 set line_w 0.5
-set bias_y -10.0
 # limiter supply bridges: net and the heights they span
 set limiter_bridges {VSS 41.0 45.6 VDD 34.5 39.2}
 
@@ -187,6 +186,13 @@ set limiter_top [expr {$core_y1 - $gap}]
 set limiter [place_leaf $limiter 0 [expr {$limiter_top - $lim_y2}]]
 set lim_y0 [expr {$limiter_top - $lim_y2}]
 
+# Core trunks reached on m4 from the east, each at its own height
+proc core_trunk {net} {
+    global core
+    lassign [pin $core $net] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+}
+
 # Channel of vertical m3 tracks between the core and the bias block
 set channel_nets {VBT VRFCM VBL VLOCM VREF CLAMP_B}
 set channel_x0 [expr {max($core_x2, $lim_x2) + 1.0}]
@@ -197,6 +203,12 @@ foreach net $channel_nets {
     incr k
 }
 set bias_x [snap_um [expr {$channel_x0 + [llength $channel_nets] * $track_pitch + 1.5}]]
+# The bias block sits as high as the enable row above it allows: the row's lines to the core's
+# EN and EN_B must land under the top of those trunks
+set row_lines 6
+set enable_top [expr {min([lindex [core_trunk EN] 2], [lindex [core_trunk EN_B] 2]) - 0.5}]
+lassign [dict get $bias bbox] bias_x1 bias_y1 bias_x2 bias_y2
+set bias_y [expr {floor($enable_top - (1.6 + 2.72 + 0.8 + $row_lines * $track_pitch) - $bias_y2)}]
 set bias [place_leaf $bias $bias_x $bias_y]
 lassign [dict get $bias bbox] bias_x1 bias_y1 bias_x2 bias_y2
 set bias_top [expr {$bias_y + $bias_y2}]
@@ -217,13 +229,6 @@ proc to_track {net x y {via_at_end 1}} {
     via3 $tx $y
     if {$via_at_end} { via3 $x $y }
     track_pin $net $y
-}
-
-# Core trunks reached on m4 from the east, each at its own height
-proc core_trunk {net} {
-    global core
-    lassign [pin $core $net] layer x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
 }
 
 # LO: straight m4 lines from the limiter's output plates to the quad-gate trunks
@@ -306,11 +311,13 @@ proc bias_trunk {net} {
     return [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
 }
 
-# Lines straight across to the core where both trunks share a height
-foreach {net y} {VBP 63.3 VBN 72.0} {
+# Lines straight across to the core where both trunks share a height, the lowest one clear of the
+# VDD via fields under the core's load rows
+foreach net {VBP VBN} {
     lassign [bias_trunk $net] bx by1 by2
     lassign [core_trunk $net] cx cy1 cy2
-    if {$y < max($by1, $cy1) + 0.4 || $y > min($by2, $cy2) - 0.4} { error "$net: no common height at $y" }
+    set y [snap_um [expr {max(max($by1, $cy1) + 0.5, 60.3)}]]
+    if {$y > min($by2, $cy2) - 0.4} { error "$net: the bias block and the core share no height" }
     hline m4 [expr {$cx - 0.26}] [expr {$bx + 0.26}] $y $line_w
     via3 $cx $y
     via3 $bx $y
@@ -318,9 +325,13 @@ foreach {net y} {VBP 63.3 VBN 72.0} {
 }
 
 # Bias lines through the channel
-foreach {net y} {VBT 26.0 VRFCM 27.0 VBL 28.0 VLOCM 29.0} {
+set base -1e9
+foreach net {VBT VRFCM VBL VLOCM} { set base [expr {max($base, [lindex [bias_trunk $net] 1] + 0.5)}] }
+set k 0
+foreach net {VBT VRFCM VBL VLOCM} {
     lassign [bias_trunk $net] bx by1 by2
-    to_track $net $bx $y
+    to_track $net $bx [snap_um [expr {$base + $k * $track_pitch}]]
+    incr k
 }
 lassign [bias_trunk VREF] bx by1 by2
 to_track VREF $bx [expr {$by2 - 0.9}]
@@ -413,50 +424,60 @@ lassign [lindex [dict get $row pairs] 0] bias_a bias_mid bias_out
 lassign [lindex [dict get $row pairs] 1] if_a if_mid if_out
 set pin_y [expr {$row_y + 1.195}]
 
+# Heights of the row's m4 lines above it, one a line, clear of the CLAMP pad's own height
+lassign [core_trunk CLAMP] clamp_x clamp_y1 clamp_y2
+set clamp_y [expr {($clamp_y1 + $clamp_y2) / 2.0}]
+set row_heights {}
+set y [expr {$row_y + 2.72 + 0.8}]
+while {[llength $row_heights] < 5} {
+    if {abs($y - $clamp_y) >= $track_pitch - 0.01} { lappend row_heights [snap_um $y] }
+    set y [expr {$y + $track_pitch}]
+}
+lassign $row_heights on_y off_y clampb_line_y bias_en_y if_en_y
+if {$on_y > $enable_top || $off_y > $enable_top || $clamp_y < $row_y + 3.5} { error "enable row lines out of the trunks' reach" }
+
 # BIAS_ON to the core's EN and the bias block's EN; BIAS_OFF to both EN_B
 lassign [core_trunk EN] en_x
 lassign [pin $bias EN] layer x1 y1 x2 en_top
 set bias_en_x [expr {($x1 + $x2) / 2.0}]
-stub $bias_out $pin_y 104.5
-hline m4 [expr {$en_x - 0.26}] [expr {$bias_en_x + 0.26}] 104.5 $line_w
-via3 $en_x 104.5
-via3 $bias_en_x 104.5
-vline m3 $bias_en_x [expr {$en_top - 0.5}] [expr {104.5 + 0.26}] 0.8
-lappend labels [list BIAS_ON m4 [expr {$en_x + 2.0}] 104.3 [expr {$en_x + 2.4}] 104.7 0]
+stub $bias_out $pin_y $on_y
+hline m4 [expr {$en_x - 0.26}] [expr {$bias_en_x + 0.26}] $on_y $line_w
+via3 $en_x $on_y
+via3 $bias_en_x $on_y
+vline m3 $bias_en_x [expr {$en_top - 0.5}] [expr {$on_y + 0.26}] 0.8
+lappend labels [list BIAS_ON m4 [expr {$en_x + 2.0}] [expr {$on_y - 0.2}] [expr {$en_x + 2.4}] [expr {$on_y + 0.2}] 0]
 
 lassign [core_trunk EN_B] enb_x
 lassign [pin $bias EN_B] layer x1 enb_y1 enb_x2 enb_y2
 set enb_y [expr {($enb_y1 + $enb_y2) / 2.0}]
 set east_x [expr {$bias_east + 1.1}]
-stub $bias_mid $pin_y 105.5
-hline m4 [expr {$enb_x - 0.26}] [expr {$east_x + 0.26}] 105.5 $line_w
-via3 $enb_x 105.5
-via3 $east_x 105.5
-vline m3 $east_x [expr {$enb_y - 0.25}] [expr {105.5 + 0.26}] $line_w
+stub $bias_mid $pin_y $off_y
+hline m4 [expr {$enb_x - 0.26}] [expr {$east_x + 0.26}] $off_y $line_w
+via3 $enb_x $off_y
+via3 $east_x $off_y
+vline m3 $east_x [expr {$enb_y - 0.25}] [expr {$off_y + 0.26}] $line_w
 hline m3 [expr {$enb_x2 - 0.4}] $east_x $enb_y $line_w
-lappend labels [list BIAS_OFF m4 [expr {$enb_x + 2.0}] 105.3 [expr {$enb_x + 2.4}] 105.7 0]
+lappend labels [list BIAS_OFF m4 [expr {$enb_x + 2.0}] [expr {$off_y - 0.2}] [expr {$enb_x + 2.4}] [expr {$off_y + 0.2}] 0]
 
 # CLAMP straight to its pad; CLAMP_B down the channel to its own
-lassign [core_trunk CLAMP] clamp_x clamp_y1 clamp_y2
-set clamp_y [expr {($clamp_y1 + $clamp_y2) / 2.0}]
 stub $if_mid $pin_y $clamp_y
 hline m4 [expr {$clamp_x - 0.26}] [expr {$if_mid + 0.26}] $clamp_y $line_w
 via3 $clamp_x $clamp_y
 lappend labels [list CLAMP m4 [expr {$clamp_x + 2.0}] [expr {$clamp_y - 0.2}] [expr {$clamp_x + 2.4}] [expr {$clamp_y + 0.2}] 0]
 lassign [core_trunk CLAMP_B] clampb_x clampb_y1 clampb_y2
 set clampb_y [expr {($clampb_y1 + $clampb_y2) / 2.0}]
-stub $if_out $pin_y 106.5
-to_track CLAMP_B $if_out 106.5 0
+stub $if_out $pin_y $clampb_line_y
+to_track CLAMP_B $if_out $clampb_line_y 0
 to_track CLAMP_B $clampb_x $clampb_y
 lappend labels [list CLAMP_B m4 [expr {$clampb_x + 2.0}] [expr {$clampb_y - 0.2}] [expr {$clampb_x + 2.4}] [expr {$clampb_y + 0.2}] 0]
 
 # Enables from the east edge
-stub $bias_a $pin_y 108.5
-hline m4 [expr {$bias_a - 0.26}] $cell_east 108.5 $line_w
-port_label BIAS_EN m4 [expr {$cell_east - 0.8}] 108.3 $cell_east 108.7
-stub $if_a $pin_y 110.5
-hline m4 [expr {$if_a - 0.26}] $cell_east 110.5 $line_w
-port_label IF_EN m4 [expr {$cell_east - 0.8}] 110.3 $cell_east 110.7
+stub $bias_a $pin_y $bias_en_y
+hline m4 [expr {$bias_a - 0.26}] $cell_east $bias_en_y $line_w
+port_label BIAS_EN m4 [expr {$cell_east - 0.8}] [expr {$bias_en_y - 0.2}] $cell_east [expr {$bias_en_y + 0.2}]
+stub $if_a $pin_y $if_en_y
+hline m4 [expr {$if_a - 0.26}] $cell_east $if_en_y $line_w
+port_label IF_EN m4 [expr {$cell_east - 0.8}] [expr {$if_en_y - 0.2}] $cell_east [expr {$if_en_y + 0.2}]
 
 # Row supplies from the tops of the bias block's straps
 lassign [pin $bias VSS] layer x1 y1 x2 vss_top
@@ -469,10 +490,11 @@ foreach {x y} [list [expr {$bias_x + 0.23}] $row_y [expr {$bias_x + 3.45}] [expr
 }
 
 # IREF to the east edge
-lassign [bias_trunk IREF] iref_x
-hline m4 [expr {$iref_x - 0.26}] $cell_east 45.0 $line_w
-via3 $iref_x 45.0
-port_label IREF m4 [expr {$cell_east - 0.8}] 44.8 $cell_east 45.2
+lassign [bias_trunk IREF] iref_x iref_y1 iref_y2
+set iref_y [snap_um [expr {($iref_y1 + $iref_y2) / 2.0}]]
+hline m4 [expr {$iref_x - 0.26}] $cell_east $iref_y $line_w
+via3 $iref_x $iref_y
+port_label IREF m4 [expr {$cell_east - 0.8}] [expr {$iref_y - 0.2}] $cell_east [expr {$iref_y + 0.2}]
 
 # LO pair beside the limiter's enables, under the bias block
 lassign [pin $limiter EN] en_layer x1 y1 lim_en_x2 y2
@@ -580,9 +602,12 @@ foreach entry $kit_cells {
     box values [snap_um $x]um [snap_um $y]um [snap_um $x]um [snap_um $y]um
     getcell $name
 }
-foreach entry $labels { text_label {*}$entry }
+# Ports in their schematic order, then the inner nets
+set port_labels [lsort -integer -index 6 [lsearch -all -inline -not -index 6 $labels 0]]
+foreach entry [concat $port_labels [lsearch -all -inline -index 6 $labels 0]] { text_label {*}$entry }
 select top cell
 puts "mixer_analog bbox [box values]"
+puts "placed: limiter origin (0, $lim_y0), bias block origin ($bias_x, $bias_y), enable rows at $row_y and $lo_row_y"
 cd $out_dir
 save mixer_analog
 gds write mixer_analog.gds
