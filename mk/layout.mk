@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Drawn cells, each by its own script layout/CELL.tcl
-LAYOUT_CELLS := mixer_core bias_mirror mixer_analog
+LAYOUT_CELLS := mixer_core bias_mirror lo_limiter mixer_analog
 
 .PHONY: layout extract
 
