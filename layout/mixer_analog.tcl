@@ -23,8 +23,14 @@ set if_x 14.75
 set track_pitch 1.0
 set track_w 0.52
 set line_w 0.5
-# limiter supply bridges: net and the heights they span
-set limiter_bridges {VSS 41.0 45.6 VDD 34.5 39.2}
+
+# The core's supply metal, from its own script: the tail ring's side straps (|x| and y), the load
+# rings' side straps and the load ring's wide bottom strap, each where no other metal of the core
+# crosses it, and the west edge of its VSS riser
+set tail_strap {21.95 24.6 0.8 14.0}
+set load_strap {41.2 43.7 54.9 59.4}
+set load_bottom {52.35 54.4}
+set vss_riser -37.2
 
 # Leaf cells as saved by their own scripts: bounding box, port labels and the metal under them
 proc layer_group {layer} {
@@ -126,8 +132,6 @@ proc label_at {info net} {
     return [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {($y1 + $y2) / 2.0 + $oy}]]
 }
 
-proc pin_x {info net} { lassign [pin $info $net] layer x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
-proc pin_y {info net} { lassign [pin $info $net] layer x1 y1 x2 y2; return [expr {($y1 + $y2) / 2.0}] }
 
 # Lines and via stacks
 proc hline {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
@@ -260,7 +264,6 @@ foreach net {RFP RFN} side {-1 1} {
 
 # LO inputs: the limiter's own input plates at the south edge
 foreach net {LOP LON} {
-    lassign [pin $limiter $net] layer
     lassign [label_at $limiter $net] x y
     port_label $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
@@ -295,8 +298,7 @@ foreach net {RFP RFN} side {-1 1} {
     if {$side < 0} { set vrfcm_west $outer }
 }
 
-# Gap lines on m3, under the LO lines, then up to m4 at the channel's edge
-set gap_east [expr {$channel_x0 - 0.6}]
+# Gap lines on m3, under the LO lines, to their channel tracks
 hline m3 [expr {$vrfcm_west - 0.3}] [dict get $track_x VRFCM] $vrfcm_y $line_w
 track_pin VRFCM $vrfcm_y
 lassign [core_trunk VBT] vbt_x vbt_y1 vbt_y2
@@ -316,7 +318,7 @@ proc bias_trunk {net} {
 foreach net {VBP VBN} {
     lassign [bias_trunk $net] bx by1 by2
     lassign [core_trunk $net] cx cy1 cy2
-    set y [snap_um [expr {max(max($by1, $cy1) + 0.5, 60.3)}]]
+    set y [snap_um [expr {max(max($by1, $cy1) + 0.5, [lindex $load_strap 3] + 0.9)}]]
     if {$y > min($by2, $cy2) - 0.4} { error "$net: the bias block and the core share no height" }
     hline m4 [expr {$cx - 0.26}] [expr {$bx + 0.26}] $y $line_w
     via3 $cx $y
@@ -335,8 +337,6 @@ foreach net {VBT VRFCM VBL VLOCM} {
 }
 lassign [bias_trunk VREF] bx by1 by2
 to_track VREF $bx [expr {$by2 - 0.9}]
-lassign [core_trunk VREF] cx cy1 cy2
-to_track VREF $cx 112.0
 
 # Limiter bias and enables at its east edge
 foreach net {VBL VLOCM} {
@@ -345,16 +345,17 @@ foreach net {VBL VLOCM} {
     to_track $net [expr {$x2 - 0.3}] $y [expr {$layer eq "metal3"}]
 }
 
-# VCMFB and VSTEER joined on m4 inside the core
-lassign [core_trunk VCMFB] x1
-lassign [core_trunk VSTEER] x2
-hline m4 [expr {$x1 - 0.26}] [expr {$x2 + 0.26}] 74.5 $line_w
-via3 $x1 74.5
-via3 $x2 74.5
-lappend labels [list VCMFB m4 [expr {$x1 + 2.0}] 74.3 [expr {$x1 + 2.4}] 74.7 0]
+# VCMFB and VSTEER joined on m4 inside the core, above the VBN line
+lassign [core_trunk VCMFB] x1 y1
+lassign [core_trunk VSTEER] x2 y2
+set y [snap_um [expr {max($y1, $y2) + 1.7}]]
+hline m4 [expr {$x1 - 0.26}] [expr {$x2 + 0.26}] $y $line_w
+via3 $x1 $y
+via3 $x2 $y
+lappend labels [list VCMFB m4 [expr {$x1 + 2.0}] [expr {$y - 0.2}] [expr {$x1 + 2.4}] [expr {$y + 0.2}] 0]
 
 # IF: m5 lines from the top of the IF trunks to the north edge
-set if_y 121.4
+set if_y [snap_um [expr {min([lindex [core_trunk IFP] 2], [lindex [core_trunk IFN] 2]) - 0.42}]]
 set cell_top $core_y2
 foreach net {IFP IFN} side {-1 1} {
     lassign [core_trunk $net] tx
@@ -471,6 +472,12 @@ to_track CLAMP_B $if_out $clampb_line_y 0
 to_track CLAMP_B $clampb_x $clampb_y
 lappend labels [list CLAMP_B m4 [expr {$clampb_x + 2.0}] [expr {$clampb_y - 0.2}] [expr {$clampb_x + 2.4}] [expr {$clampb_y + 0.2}] 0]
 
+# VREF to the core over the row's lines
+lassign [core_trunk VREF] cx cy1 cy2
+set vref_y [snap_um [expr {max($if_en_y, $clamp_y) + $track_pitch}]]
+if {$vref_y < $cy1 + 0.4 || $vref_y > $cy2 - 0.4} { error "VREF line out of its trunk's reach" }
+to_track VREF $cx $vref_y
+
 # Enables from the east edge
 stub $bias_a $pin_y $bias_en_y
 hline m4 [expr {$bias_a - 0.26}] $cell_east $bias_en_y $line_w
@@ -479,11 +486,13 @@ stub $if_a $pin_y $if_en_y
 hline m4 [expr {$if_a - 0.26}] $cell_east $if_en_y $line_w
 port_label IF_EN m4 [expr {$cell_east - 0.8}] [expr {$if_en_y - 0.2}] $cell_east [expr {$if_en_y + 0.2}]
 
-# Row supplies from the tops of the bias block's straps
-lassign [pin $bias VSS] layer x1 y1 x2 vss_top
-lassign [pin $bias VDD] layer x1 y1 x2 vdd_top
-rect m3 $bias_x [expr {$vss_top - 0.5}] [expr {$bias_x + 2.5}] [expr {$row_y + 0.3}]
-rect m3 [expr {$bias_x + 3.0}] [expr {$vdd_top - 0.5}] [expr {$bias_x + 5.5}] [expr {$row_y + 2.9}]
+# Row supplies from the tops of the bias block's straps: VGND in the first tap cell, VPWR in the
+# second, each over its own strap
+lassign [pin $bias VSS] layer vss_x1 y1 vss_x2 vss_top
+lassign [pin $bias VDD] layer vdd_x1 y1 vdd_x2 vdd_top
+if {$vss_x1 > $bias_x + 0.06 || $vdd_x1 > $bias_x + 3.28 || $vdd_x2 < $bias_x + 3.62} { error "bias block straps moved from under the row's taps" }
+rect m3 $vss_x1 [expr {$vss_top - 0.5}] $vss_x2 [expr {$row_y + 0.3}]
+rect m3 $vdd_x1 [expr {$vdd_top - 0.5}] $vdd_x2 [expr {$row_y + 2.9}]
 foreach {x y} [list [expr {$bias_x + 0.23}] $row_y [expr {$bias_x + 3.45}] [expr {$row_y + 2.72}]] {
     via_area 1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
     via_area 2 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
@@ -532,48 +541,72 @@ stack $pwr_x [expr {$lo_row_y + 2.72}] 1 5
 # VSS leaves the tail ring's side straps on m3 (west to the core's own riser, east to a via field)
 # and runs on an m5 plate to the VSS strap; VDD reaches the load rings' wide straps through via
 # stacks under an m5 plate across the core. Both straps run down to the limiter.
-set vss_main [list [expr {$bias_x - 5.0}] $cell_bottom [expr {$bias_x + 1.3}] 47.4]
-set vdd_main [list [expr {$bias_x + 2.9}] $cell_bottom [expr {$bias_x + 9.0}] 60.5]
+lassign $tail_strap tail_in tail_out tail_y1 tail_y2
+lassign $load_strap load_in load_out load_y1 load_y2
+set vdd_plate [list -44.0 [expr {[lindex $load_bottom 0] - 1.85}] 0 [expr {$load_y2 + 1.1}]]
+set vss_main [list [expr {$vss_x1 - 5.0}] $cell_bottom [expr {$vss_x1 + 1.3}] [expr {[lindex $vdd_plate 1] - 3.1}]]
+set vdd_main [list [expr {$vss_x1 + 2.9}] $cell_bottom [expr {$vss_x1 + 9.0}] [lindex $vdd_plate 3]]
+lset vdd_plate 2 [lindex $vdd_main 2]
 rect m5 {*}$vss_main
 rect m5 {*}$vdd_main
 
 foreach side {-1 1} {
-    set inner [expr {$side * 21.95}]
-    set outer [expr {$side * 24.6}]
-    stack_area [expr {min($inner, $outer)}] 0.8 [expr {max($inner, $outer)}] 14.0 1 3
+    set inner [expr {$side * $tail_in}]
+    set outer [expr {$side * $tail_out}]
+    stack_area [expr {min($inner, $outer)}] $tail_y1 [expr {max($inner, $outer)}] $tail_y2 1 3
 }
-rect m3 -37.2 0.65 -21.9 14.15
-rect m3 21.9 0.65 46.0 14.15
-stack_area 26.0 1.0 45.0 13.8 3 5
-rect m5 25.88 0.65 [lindex $vss_main 0] 14.15
+rect m3 $vss_riser [expr {$tail_y1 - 0.15}] [expr {-$tail_in + 0.05}] [expr {$tail_y2 + 0.15}]
+rect m3 [expr {$tail_in - 0.05}] [expr {$tail_y1 - 0.15}] $core_x2 [expr {$tail_y2 + 0.15}]
+stack_area [expr {$tail_out + 1.4}] [expr {$tail_y1 + 0.2}] [expr {$core_x2 - 1.5}] [expr {$tail_y2 - 0.2}] 3 5
+rect m5 [expr {$tail_out + 1.28}] [expr {$tail_y1 - 0.15}] [lindex $vss_main 0] [expr {$tail_y2 + 0.15}]
 
 foreach side {-1 1} {
-    set inner [expr {$side * 41.2}]
-    set outer [expr {$side * 43.7}]
-    stack_area [expr {min($inner, $outer)}] 54.9 [expr {max($inner, $outer)}] 59.4 1 5
+    set inner [expr {$side * $load_in}]
+    set outer [expr {$side * $load_out}]
+    stack_area [expr {min($inner, $outer)}] $load_y1 [expr {max($inner, $outer)}] $load_y2 1 5
 }
 foreach x {-30 -22 -6 6 22 30} {
-    stack_area [expr {$x - 1.0}] 52.35 [expr {$x + 1.0}] 54.4 1 5
+    stack_area [expr {$x - 1.0}] [lindex $load_bottom 0] [expr {$x + 1.0}] [lindex $load_bottom 1] 1 5
 }
-rect m5 -44.0 50.5 [lindex $vdd_main 2] 60.5
+rect m5 {*}$vdd_plate
 
 # Bias block straps under the plates
-via_area 3 [expr {$bias_x + 0.1}] [expr {$bias_y + 1.0}] [expr {$bias_x + 2.4}] [expr {$bias_y + 9.0}]
-via_area 4 [expr {$bias_x - 1.0}] [expr {$bias_y + 1.0}] [expr {$bias_x + 1.18}] [expr {$bias_y + 9.0}]
-stack_area [expr {$bias_x + 3.1}] 51.0 [expr {$bias_x + 5.4}] 59.0 3 5
+via_area 3 [expr {$vss_x1 + 0.1}] [expr {$bias_y + 1.0}] [expr {$vss_x2 - 0.1}] [expr {$bias_y + 9.0}]
+via_area 4 [expr {$vss_x1 - 1.0}] [expr {$bias_y + 1.0}] [expr {$vss_x1 + 1.18}] [expr {$bias_y + 9.0}]
+stack_area [expr {$vdd_x1 + 0.1}] [expr {$load_y1 - 3.9}] [expr {$vdd_x2 - 0.1}] [expr {$load_y2 - 0.4}] 3 5
 
-# Limiter straps, bridged on m4 to the main straps
-proc bridge {net y1 y2} {
-    global limiter vss_main vdd_main
+# Limiter straps, bridged on m4 to the main straps in the widest band along each strap that no m4
+# of the limiter or of the LO row crosses
+proc bridge {net} {
+    global limiter vss_main vdd_main lo_row_y
     lassign [pin $limiter $net] layer x1 sy1 x2 sy2
     set main [expr {$net eq "VSS" ? $vss_main : $vdd_main}]
+    set blocked [list [list [expr {$lo_row_y - 4.0}] [expr {$lo_row_y + 4.0}]]]
+    lassign [dict get $limiter origin] ox oy
+    foreach r [dict get [dict get $limiter shapes] metal4] {
+        lassign $r rx1 ry1 rx2 ry2
+        if {$rx2 + $ox > $x1 - 0.4} { lappend blocked [list [expr {$ry1 + $oy - 0.5}] [expr {$ry2 + $oy + 0.5}]] }
+    }
+    set best {}
+    set lo [expr {$sy1 + 0.2}]
+    foreach b [lsort -real -index 0 $blocked] {
+        lassign $b b1 b2
+        if {$b1 > $lo && ($best eq "" || $b1 - $lo > [lindex $best 1] - [lindex $best 0])} {
+            set best [list $lo [expr {min($b1, $sy2 - 0.2)}]]
+        }
+        set lo [expr {max($lo, $b2)}]
+    }
+    if {$sy2 - 0.2 - $lo > 0 && ($best eq "" || $sy2 - 0.2 - $lo > [lindex $best 1] - [lindex $best 0])} {
+        set best [list $lo [expr {$sy2 - 0.2}]]
+    }
+    lassign $best y1 y2
+    if {$best eq "" || $y2 - $y1 < 1.6} { error "no free band to bridge the limiter's $net strap" }
     via_area 3 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] $y2
     rect m4 $x1 [expr {$y1 - 0.06}] [expr {[lindex $main 2] - 0.1}] [expr {$y2 + 0.06}]
     via_area 4 [expr {[lindex $main 0] + 0.2}] $y1 [expr {[lindex $main 2] - 0.2}] $y2
 }
-foreach {net y1 y2} $limiter_bridges {
-    bridge $net [expr {$y1 + [lindex [dict get $limiter origin] 1]}] [expr {$y2 + [lindex [dict get $limiter origin] 1]}]
-}
+bridge VSS
+bridge VDD
 
 port_label VSS m5 {*}$vss_main
 port_label VDD m5 {*}$vdd_main

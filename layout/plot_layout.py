@@ -1,4 +1,4 @@
-# Generates doc/mixer_core_layout.png from build/layout/mixer_core.gds (run by make layout)
+# Generates a layout plot (doc/mixer_core_layout.png, doc/mixer_analog_layout.png) from a GDS; make layout runs it
 import os
 import sys
 
