@@ -565,8 +565,8 @@ foreach side {-1 1} {
     set outer [expr {$side * $load_out}]
     stack_area [expr {min($inner, $outer)}] $load_y1 [expr {max($inner, $outer)}] $load_y2 1 5
 }
-foreach x {-30 -22 -6 6 22 30} {
-    stack_area [expr {$x - 1.0}] [lindex $load_bottom 0] [expr {$x + 1.0}] [lindex $load_bottom 1] 1 5
+foreach x {-30 -22 -6 0 6 22 30} {
+    stack_area [expr {$x - 2.0}] [lindex $load_bottom 0] [expr {$x + 2.0}] [lindex $load_bottom 1] 1 5
 }
 rect m5 {*}$vdd_plate
 
