@@ -281,7 +281,7 @@ set head_in [expr {$rb_y2 - [lindex $head 3]}]
 set head_len [expr {[lindex $head 3] - [lindex $head 1]}]
 set inner_x 3.0
 foreach net {RFP RFN} side {-1 1} {
-    # rotated to lie along x; inner head centre at side * inner_x
+    # Rotated to lie along x, with its inner head centred at side * inner_x
     set near [expr {$inner_x - $head_in - $head_len / 2.0}]
     set x1 [snap_um [expr {$side > 0 ? $near : -($near + $res_len)}]]
     load $top_cell -silent
@@ -625,7 +625,7 @@ foreach net {VBT VRFCM VBL VLOCM VREF} {
     lappend labels [list $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] 0]
 }
 
-# One flat cell, then its labels
+# One flat cell with the kit cells placed whole, then its labels
 load $top_cell -silent
 select top cell
 flatten -nolabels mixer_analog
