@@ -3,8 +3,6 @@ stack headroom at the two-tone test level
 * Tones at 2.40 and 2.50 GHz, -13 dBm each, from 50 ohm through an ideal balun; LO 2.2 GHz at -5 dBm.
 * scripts/headroom_post.tcl takes each device's least Vds - Vdsat over 40 to 60 ns.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param tone_dbm=-13 f1=2.40g f2=2.50g lo_dbm=-5
 .param tone_emf={sqrt(0.4*pwr(10, tone_dbm/10))}
 .param lo_emf={sqrt(0.4*pwr(10, lo_dbm/10))}

@@ -43,9 +43,9 @@ krf lrf_a lrf_b 0.99999
 rload ifp ifn 2k
 cload ifp ifn 0.25p
 
-* RF wire loads, estimated
-cwire_rfp rfp 0 40f
-cwire_rfn rfn 0 40f
+* the RF wiring that the analog level's extraction adds to the core's
+cwire_rfp rfp 0 18f
+cwire_rfn rfn 0 18f
 
 .control
 set num_threads=1

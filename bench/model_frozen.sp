@@ -4,8 +4,6 @@ model: IF port impedance of the core at 250 MHz with the LO frozen
 * about VLOCM in one switching state, as in bench/cmfb_loop.sp. A unit AC current into IFP reads
 * the differential impedance, clamp open and closed, in each LO state.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param lostate=0 clamped=0 lo_swing=0.35
 
 vdd vdd 0 {vdd}
@@ -22,11 +20,11 @@ xbufif clamp 0 0 vdd vdd clamp_b sky130_fd_sc_hd__inv_1
 xbias iref bias_on bias_off vbt vbp vbl vbn vrfcm vlocm vref vdd 0 bias_mirror
 xcore rfp rfn lop_i lon_i ifp ifn vbt vbp vbn vref vcmfb vcmfb clamp clamp_b bias_on bias_off vdd 0 mixer_core
 
-* RF gate bias and wire load as in mixer_analog, source at rest
+* RF gate bias as in mixer_analog, and the RF wiring that its extraction adds to the core's, source at rest
 xrbiasp vrfcm rfp 0 sky130_fd_pr__res_high_po_0p35 L=9
 xrbiasn vrfcm rfn 0 sky130_fd_pr__res_high_po_0p35 L=9
-cwrfp rfp 0 40f
-cwrfn rfn 0 40f
+cwrfp rfp 0 18f
+cwrfn rfn 0 18f
 rrf rf_a 0 50
 lrfa rf_a 0 200n
 lrfb rfp rfn 200n

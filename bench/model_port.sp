@@ -3,8 +3,6 @@ model: IF port impedance at 250 MHz with the limiter's own LO
 * rest behind its 50 ohm, the IF load on. A 250 MHz current into IFP reads the port's impedance while
 * the quad switches, which the frozen LO of bench/model_frozen.sp cannot show.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param lo_dbm=-5 if_current=50u
 .param lo_emf={sqrt(0.4*pwr(10, lo_dbm/10))}
 

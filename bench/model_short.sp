@@ -2,8 +2,6 @@ model: IF short-circuit current with the limiter's own LO
 * RF 2.45 GHz at -30 dBm and LO 2.2 GHz at -5 dBm, both from 50 ohm through ideal baluns, as in
 * bench/conversion.sp. A 0 V source from IFP to IFN carries the IF current, with the IF load beside it.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param rf_dbm=-30 lo_dbm=-5
 .param rf_emf={sqrt(0.4*pwr(10, rf_dbm/10))}
 .param lo_emf={sqrt(0.4*pwr(10, lo_dbm/10))}

@@ -4,8 +4,6 @@ model: whole-circuit transient, one or two RF tones
 * 2.45 GHz alone for the gain, 2.30 and 2.60 GHz for the gain at the IM3 frequencies, 2.40 and
 * 2.50 GHz for the two-tone runs.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param f1=2.45g emf1=0.02 f2=2.30g emf2=0 lo_dbm=-5
 .param lo_emf={sqrt(0.4*pwr(10, lo_dbm/10))}
 

@@ -3,8 +3,6 @@ two-tone intermodulation
 * 2.30 and 2.60 GHz, from 50 ohm through an ideal balun. LO 2.2 GHz at -5 dBm.
 * scripts/twotone.tcl sets tone_dbm, f1 and f2 for each run and reads twotone.txt.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param tone_dbm=-13 f1=2.40g f2=2.50g lo_dbm=-5
 .param tone_emf={sqrt(0.4*pwr(10, tone_dbm/10))}
 .param lo_emf={sqrt(0.4*pwr(10, lo_dbm/10))}

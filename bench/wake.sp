@@ -4,8 +4,6 @@ wake-up of the whole circuit with its sequencer
 * -5 dBm run throughout. scripts/wake_post.tcl compares the gain over the 40 ns ending 500 ns after
 * the release with the gain over 760 to 800 ns, and reads the quad gates' common mode from LO_EN on.
 
-.include $ROOT/spice/mixer_analog.spice
-
 .param rf_dbm=-30 lo_dbm=-5
 .param rf_emf={sqrt(0.4*pwr(10, rf_dbm/10))}
 .param lo_emf={sqrt(0.4*pwr(10, lo_dbm/10))}
