@@ -41,14 +41,14 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref bias_en lo_en if_en mixer_analog
 rload ifp ifn 2k
 cload ifp ifn 0.25p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+.save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.lop_i) v(xdut.lon_i)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 2p 60n 0 2p
-linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
-wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.lop_i) v(xdut.lon_i)
+wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.lop_i) v(xdut.lon_i)
 .endc
 .end

@@ -368,8 +368,11 @@ foreach net {IFP IFN} side {-1 1} {
 }
 
 # Enable inverters: kit cells in short rows between kit tap cells, each pair an inverter and the
-# buffer of its output
-set inv_cell [dict create name sky130_fd_sc_hd__inv_1 bbox {0 0 1.38 2.72}]
+# buffer of its output. A cell's A and Y pins sit on local interconnect at these x offsets.
+set kit_inverters [dict create \
+    sky130_fd_sc_hd__inv_1 [dict create name sky130_fd_sc_hd__inv_1 bbox {0 0 1.38 2.72} a 0.485 y 0.935] \
+    sky130_fd_sc_hd__inv_4 [dict create name sky130_fd_sc_hd__inv_4 bbox {0 0 2.30 2.72} a 0.69 y 2.07]]
+set inv_cell [dict get $kit_inverters sky130_fd_sc_hd__inv_1]
 set tap_cell [dict create name sky130_fd_sc_hd__tapvpwrvgnd_1 bbox {0 0 0.46 2.72}]
 
 # Kit cells are placed after the flattening, so that they keep their own layout and marker layers
@@ -379,21 +382,23 @@ proc place_kit {info x y} {
     lappend kit_cells [list [dict get $info name] $x $y]
 }
 
-# A row of pairs from (x, y); per pair the input, the inner net and the output, as m2 pads on via1
-proc inverter_row {x y count} {
-    global inv_cell tap_cell
+# A row of pairs from (x, y), one pair for each buffer cell named; per pair the input, the inner net
+# and the output, as m2 pads on via1
+proc inverter_row {x y buffers} {
+    global inv_cell tap_cell kit_inverters
     set pairs {}
     set cx $x
-    for {set i 0} {$i < $count} {incr i} {
+    foreach buffer $buffers {
+        set buffer_cell [dict get $kit_inverters $buffer]
         place_kit $tap_cell $cx $y
         set cx [expr {$cx + 0.46}]
         place_kit $inv_cell $cx $y
-        place_kit $inv_cell [expr {$cx + 1.38}] $y
-        # A at (0.485, 1.195) and Y at (0.935, 1.19) of each inverter, on local interconnect
-        set a1 [expr {$cx + 0.485}]
-        set y1 [expr {$cx + 0.935}]
-        set a2 [expr {$cx + 1.865}]
-        set y2 [expr {$cx + 2.315}]
+        set bx [expr {$cx + [lindex [dict get $inv_cell bbox] 2]}]
+        place_kit $buffer_cell $bx $y
+        set a1 [expr {$cx + [dict get $inv_cell a]}]
+        set y1 [expr {$cx + [dict get $inv_cell y]}]
+        set a2 [expr {$bx + [dict get $buffer_cell a]}]
+        set y2 [expr {$bx + [dict get $buffer_cell y]}]
         set py [expr {$y + 1.195}]
         foreach px [list $a1 $y1 $a2 $y2] {
             rect viali [expr {$px - 0.085}] [expr {$py - 0.085}] [expr {$px + 0.085}] [expr {$py + 0.085}]
@@ -404,7 +409,7 @@ proc inverter_row {x y count} {
         via1 $mid $py
         via1 $y2 $py
         lappend pairs [list $a1 $mid $y2]
-        set cx [expr {$cx + 2.76}]
+        set cx [expr {$bx + [lindex [dict get $buffer_cell bbox] 2]}]
     }
     place_kit $tap_cell $cx $y
     return [dict create pairs $pairs y $y x1 $x x2 [expr {$cx + 0.46}]]
@@ -420,7 +425,7 @@ proc stub {x y_from y_to} {
 # Bias and IF pairs above the bias block, on its supply straps
 set cell_east [expr {$bias_east + 3.0}]
 set row_y [expr {$bias_top + 1.6}]
-set row [inverter_row $bias_x $row_y 2]
+set row [inverter_row $bias_x $row_y {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_1}]
 lassign [lindex [dict get $row pairs] 0] bias_a bias_mid bias_out
 lassign [lindex [dict get $row pairs] 1] if_a if_mid if_out
 set pin_y [expr {$row_y + 1.195}]
@@ -505,13 +510,15 @@ hline m4 [expr {$iref_x - 0.26}] $cell_east $iref_y $line_w
 via3 $iref_x $iref_y
 port_label IREF m4 [expr {$cell_east - 0.8}] [expr {$iref_y - 0.2}] $cell_east [expr {$iref_y + 0.2}]
 
-# LO pair beside the limiter's enables, under the bias block
+# LO pair beside the limiter's enables, under the bias block. Its buffer is an inv_4, because it
+# drives the limiter's 80 um enable switch: an inv_1 there turns the switch on about a nanosecond
+# after the dump pair is off, and the tail's charge then kicks the quad gates' common mode.
 lassign [pin $limiter EN] en_layer x1 y1 lim_en_x2 y2
 lassign [label_at $limiter EN] lx lim_en_y
 lassign [pin $limiter EN_B] enb_layer x1 y1 lim_enb_x2 y2
 lassign [label_at $limiter EN_B] lx lim_enb_y
 set lo_row_y [snap_um [expr {($lim_en_y + $lim_enb_y) / 2.0 - 1.36}]]
-set lo_row [inverter_row $bias_x $lo_row_y 1]
+set lo_row [inverter_row $bias_x $lo_row_y {sky130_fd_sc_hd__inv_4}]
 lassign [lindex [dict get $lo_row pairs] 0] lo_a lo_mid lo_out
 set lo_pin_y [expr {$lo_row_y + 1.195}]
 stub $lo_out $lo_pin_y $lim_en_y

@@ -132,6 +132,14 @@ proc measure::average {times values from to} {
     return [expr {$sum / ($previous_time - [lindex $span 0])}]
 }
 
+# Half the peak-to-peak excursion over a window, the peak of a swing about its middle
+proc measure::half_swing {times values from to} {
+    lassign [window $times $values $from $to 1] span samples step
+    set low [tcl::mathfunc::min {*}$samples]
+    set high [tcl::mathfunc::max {*}$samples]
+    return [expr {($high - $low) / 2.0}]
+}
+
 proc measure::db20 {ratio} {
     if {$ratio <= 0} {
         error "measure: no decibels of $ratio"

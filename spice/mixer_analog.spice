@@ -13,7 +13,8 @@ xrbiasn VRFCM RFN VSS sky130_fd_pr__res_high_po_0p35 L=9
 xinvbias BIAS_EN VSS VSS VDD VDD BIAS_OFF sky130_fd_sc_hd__inv_1
 xbufbias BIAS_OFF VSS VSS VDD VDD BIAS_ON sky130_fd_sc_hd__inv_1
 xinvlo LO_EN VSS VSS VDD VDD LO_OFF sky130_fd_sc_hd__inv_1
-xbuflo LO_OFF VSS VSS VDD VDD LO_ON sky130_fd_sc_hd__inv_1
+* LO_ON drives the limiter's 80 um enable switch, so it must rise soon after LO_OFF falls
+xbuflo LO_OFF VSS VSS VDD VDD LO_ON sky130_fd_sc_hd__inv_4
 xinvif IF_EN VSS VSS VDD VDD CLAMP sky130_fd_sc_hd__inv_1
 xbufif CLAMP VSS VSS VDD VDD CLAMP_B sky130_fd_sc_hd__inv_1
 .ends mixer_analog

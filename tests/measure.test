@@ -73,6 +73,28 @@ test average-ramp "the average of a ramp is its middle" -body {
     measure::average $times $ramp 10e-9 30e-9
 } -match near -result {1.5 1e-9}
 
+# Half swings
+test half-swing-sine "a sine's half swing is its amplitude, whatever its offset" -body {
+    lassign [sampled 0.9 {0.7 2.2e9 10.0} 1e-12 20e-9] lo_times lo_values
+    measure::half_swing $lo_times $lo_values 5e-9 15e-9
+} -match near -result {0.7 1e-4}
+
+test half-swing-window "only the window counts: a step to a larger swing after it is not read" -body {
+    lassign [sampled 0.0 {0.4 2.2e9 0.0} 1e-12 20e-9] lo_times lo_values
+    set grown [lmap time $lo_times value $lo_values {expr {$time > 12e-9 ? 2.0 * $value : $value}}]
+    list [format %.3f [measure::half_swing $lo_times $grown 2e-9 10e-9]] [format %.3f [measure::half_swing $lo_times $grown 14e-9 20e-9]]
+} -result {0.400 0.800}
+
+test half-swing-late "a window past the waveform's end fails" -body {
+    lassign [sampled 0.0 {0.4 2.2e9 0.0} 1e-12 20e-9] lo_times lo_values
+    measure::half_swing $lo_times $lo_values 15e-9 25e-9
+} -returnCodes error -match glob -result {*ends at*}
+
+test half-swing-short "lists of unequal length fail" -body {
+    lassign [sampled 0.0 {0.4 2.2e9 0.0} 1e-12 20e-9] lo_times lo_values
+    measure::half_swing $lo_times [lrange $lo_values 1 end] 5e-9 15e-9
+} -returnCodes error -match glob -result {*times against*}
+
 # Crossings: a 250 MHz sine about 0.9 V rises through 0.9 V at whole multiples of 4 ns
 lassign [sampled 0.9 {0.3 250e6 0.0} 1e-12 20e-9] sine_times sine_values
 
