@@ -441,6 +441,66 @@ limiter (0.33 dBm), and tries e and f are the extracted runs of attempt 7 and th
   tails' strips lie on the 5 nm grid and the script snaps to 10 nm, so the mcon did not sit exactly
   on the local interconnect. The mcon is now painted on the strip's own edges.
 
+## Drawn analog level
+
+The limiter (layout/lo_limiter.tcl), the bias block (layout/bias_mirror.tcl) and the level that joins
+them to the core (layout/mixer_analog.tcl) are drawn with the same helpers as the core
+(layout/draw.tcl). The analog level is flattened and extracted whole, so the benches on mixer_analog see
+every wire between the blocks. The wire-load estimates left spice/mixer_analog.spice.
+
+### LO limiter
+
+- **The first cut gave 0.611 V of LO at ss_hot** (limiter bench, limiter and core extracted, with the
+  bench's 12 fF estimate of each line to the core), against 0.700 V with the limiter from its
+  schematic. The kit's generator puts the drains on the outer strips, so each output carried twice the
+  schematic's junction area (17.7 against 8.7 um2). CS now takes the outer strips and each output
+  keeps one shared inner strip, which gave 0.642 V. Wider gaps between the pair's tracks and the
+  enable lines moved 3 um from the output plate then gave 0.646 V at ss_hot, 0.737 V at tt and
+  0.671 V at ff_hot_lowv. On the extracted analog level, where each line is drawn (6.3 and 6.8 fF),
+  the conversion run reads 0.661 V at ss_hot.
+- **DRC and LVS on the way:** the gate-bias via and the VLOCM line sat within the capm spacing
+  (capm.11), and the gate resistor too close to the pair's ring (poly.9). The output-side tap resistor's
+  riser crossed its own upper head and shorted it. M3's fingers alternate their gate contacts, so half
+  of them sat on a second EN track that nothing reached; an EN trunk now joins both.
+
+### Bias block
+
+- **Active power rose to 14.49 mW at tt** (conversion bench) against 12.57 mW on the schematic. The
+  tail reference M12 (W=10), its replica M11 and the VBL diode M14 had been split into narrower fingers
+  for the rows, and the kit's models bin on finger width, so M12 no longer matched the tails' 10 um
+  fingers and every tail ran more current. Those devices keep the schematic's single finger
+  (12.55 mW). The reference mirror M0, M1 and M4 is drawn in two 2.5 um fingers each for its common
+  centroid, so its schematic now says nf=2 as well.
+- **The tail-reference fault no longer built** once its M6 was drawn with 2 um fingers, because the
+  via pads of its VBT track stuck out past the shorter strips (met1.2). Each via over a row now keeps
+  to its own strip, in every layout script.
+
+### Analog level
+
+- **scripts/merge_fingers.tcl stopped on `ps=1.63554k`.** Magic writes large values with a SPICE
+  suffix, here for the shorted dummies whose source is the whole VSS net. The script reads suffixes
+  now (test merge-suffix).
+- **Magic's rules found 54 licon.11 errors in the inverters.** Flattening the kit cells lost their
+  standard-cell marker, so their PMOS were judged as ordinary devices. The kit cells are placed after
+  the flattening and stay instances.
+- **CLAMP was shorted to VDD.** The script read the bias block's pins as merged bounding boxes, and one
+  via stack landed in the VDD riser. Pins are now found by following the metal connected to each label.
+- **The quad gates' common mode fell to 1.070 V at ss_cold and 1.099 V at ff_hot_lowv** on the
+  extracted level (wake bench), against the 1.1 V of the quad_gate_common_mode row, where the core-only
+  extraction had given 1.164 and 1.162 V. The dip comes 3 ns after LO_EN. LO_OFF falls one inverter
+  before LO_ON rises, and an inv_1 took about a nanosecond to raise the gate of the limiter's 80 um
+  enable switch. In that time the tail current has no path, the limiter's outputs rise by about 0.7 V,
+  and then the tail node's charge pulls them below their level. The output MIMs carry the step to the
+  quad gates, which recover through 20 kohm. The drawn limiter adds wiring on the enable line and the
+  tail node, so the kick is larger than on its schematic. Moving the VBL and
+  VLOCM tracks apart did not help (1.0699 V at ss_cold). Wake runs at ss_cold with the blocks
+  extracted and the level from its schematic read 1.080 V with an inv_1 as the LO buffer, 1.140 V with
+  an inv_2 and 1.168 V with an inv_4. The LO buffer is now an inv_4, and the extracted level reads
+  1.164 V at ss_cold and 1.131 V at ff_hot_lowv.
+- **Timing:** a wake run on the extracted level at ss_hot took 2 min 47 s of wall time and 162 s of
+  CPU time (`signoff sim` at commit aa4783b's layout), about what the core-only extraction took, so the
+  configuration was changed with no bench shortened.
+
 ## Real-number model
 
 The model bench (`tclsh scripts/model.tcl`, bench `model`) reads the parameters of model/mixer_rn.sv
