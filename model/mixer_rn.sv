@@ -7,13 +7,13 @@
 `timescale 1ns / 1ps
 
 module mixer_rn #(
-    // Defaults: model bench at tt, commit 92a943e, core extracted
-    parameter real GM_ETA  = 5.1960e-3,   // A/V, the quad's switching efficiency included
-    parameter real R_P     = 598.98,      // ohm, one IF side to AC ground, read while the quad switches
-    parameter real C_P     = 0.82772e-12, // F, one IF side
-    parameter real R_CLAMP = 261.17,      // ohm, IFP to IFN through the closed clamp
-    parameter real A3      = 2.7086,      // 1/V^2
-    parameter real V_CLIP  = 0.35080,     // V, differential gate voltage
+    // Defaults: model bench at tt, commit be0f475, analog level extracted
+    parameter real GM_ETA  = 5.1669e-3,   // A/V, the quad's switching efficiency included
+    parameter real R_P     = 612.30,      // ohm, one IF side to AC ground, read while the quad switches
+    parameter real C_P     = 0.826088e-12, // F, one IF side
+    parameter real R_CLAMP = 260.84,      // ohm, IFP to IFN through the closed clamp
+    parameter real A3      = 2.9004,      // 1/V^2
+    parameter real V_CLIP  = 0.33901,     // V, differential gate voltage
     parameter real TAU_LO  = 5.0e-9       // s, the LO reaches 99 % in 20 to 25 ns (wake bench, tt)
 ) (
     input  var real  rf,

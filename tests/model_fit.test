@@ -98,9 +98,9 @@ test composed-pole "at the pole the gain is 3 dB down" -body {
     expr {[fit::composed_gain 5e-3 500.0 $c_p 250e6] / [fit::composed_gain 5e-3 500.0 0.0 250e6]}
 } -match near -result [list [expr {1.0 / sqrt(2.0)}] 1e-12]
 
-test composed-defaults "the model's defaults compose 9.90 dB" -body {
-    measure::db20 [fit::composed_gain 5.1960e-3 598.98 0.82772e-12 250e6]
-} -match near -result {9.9010 1e-3}
+test composed-defaults "the model's defaults compose 9.98 dB" -body {
+    measure::db20 [fit::composed_gain 5.1669e-3 612.30 0.826088e-12 250e6]
+} -match near -result {9.9768 1e-3}
 
 test composed-zero "no GM_ETA fails" -body {
     fit::composed_gain 0 500.0 830e-15 250e6

@@ -28,31 +28,64 @@ gates' common mode does not move when the LO starts.
 
 ## Results
 
-The Gilbert core (gm stage, quad, loads and CMFB amplifier) is drawn in Magic by layout/mixer_core.tcl.
-DRC is clean in the kit's KLayout deck and in Magic, and netgen LVS matches
-(`signoff run signoff/mixer_core.toml`). The benches simulate Magic's extraction of the core with each
-device's fingers merged (`make extract`), so every wiring capacitor that Magic finds is kept. The
-limiter, the bias block and the enable inverters stay schematic.
+Every block is drawn in Magic from the kit's device generators: the Gilbert core (gm stage, quad, loads
+and CMFB amplifier) by layout/mixer_core.tcl, the LO limiter by layout/lo_limiter.tcl and the bias block
+by layout/bias_mirror.tcl. layout/mixer_analog.tcl places the three with the RF gate-bias resistors and
+the kit's enable inverters and wires them into the analog level. DRC is clean in the kit's KLayout deck
+and in Magic, and netgen LVS matches every cell (`signoff run signoff/mixer_analog.toml`).
 
-![mixer_core layout](doc/mixer_core_layout.png)
+![mixer_analog layout](doc/mixer_analog_layout.png)
 
-The figures are from `signoff run signoff/erdgilbertmixer.toml` at commit 92a943e, the command that
-`.ci/run` calls, with the core extracted and the limiter and bias block from their schematics.
+The limiter sits south of the core on its axis, so the LO lines to the quad are two straight met4
+lines of 51 um. The RF pair comes in from the south edge on met5 over the limiter's centre, and the IF
+leaves at the north edge. The bias block, the inverters and the digital pins are on the east side.
+
+| Cell | Area (um2) |
+|---|---|
+| mixer_analog, 165.4 x 260.2 um | 43,034 |
+| mixer_core | 15,482 |
+| lo_limiter | 8,551 |
+| bias_mirror | 6,437 |
+
+The benches on mixer_analog (conversion, twotone, wake, powerdown and the model bench's whole-circuit
+runs) simulate its flat extraction with each device's fingers merged (`make extract`), so every wire
+between the blocks is in them. The benches that hold the LO at DC or break the CMFB loop (cmfb_loop,
+noise and the model bench's frozen-LO runs) drive the core and the bias block alone and simulate those
+cells' own extractions. Each run folder's cells.spice names the netlist it ran.
+
+The figures are from `signoff run signoff/erdgilbertmixer.toml -j 6` at commit be0f475, the command
+that `.ci/run` calls, with the whole analog level extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain, gate to IF (dB) | 9.94 | 9.53 | 7.54 | 9.76 | 7.68 | at least 6 |
-| Conversion gain, 10 mismatch samples at tt (dB) | 9.90 to 10.21 | | | | | at least 6 |
-| Active power (mW) | 12.63 | | | | | at most 15 |
-| Two-tone IIP3 (dBm) | 1.08 | 1.41 | 1.10 | 0.55 | 0.93 | at least -3 |
-| CMFB phase margin (deg) | 75.6 | 76.1 | 70.7 | 71.0 | 72.0 | at least 55 |
-| CMFB phase margin, 20 mismatch samples at tt (deg) | 71.2 to 78.4 | | | | | at least 55 |
-| Gain 500 ns after PD release, distance from final (dB) | 0.0001 | 0.0002 | 0.0021 | 0.0001 | 0.0033 | at most 1 |
-| Final gain, whole circuit with sequencer (dB) | 9.94 | 9.53 | 7.53 | 9.77 | 7.67 | at least 6 |
-| Power-down supply current (uA) | 0.0013 | 0.0009 | 0.0077 | 0.026 | 0.023 | at most 2 |
-| LO at the quad gates, peak differential (V) | 0.795 | 0.791 | 0.700 | 0.763 | 0.728 | at least 0.6 (own row) |
-| Least quad-gate common mode after LO_EN (V) | 1.192 | 1.164 | 1.184 | 1.185 | 1.162 | at least 1.1 (own row) |
+| Conversion gain, gate to IF (dB) | 10.01 | 9.66 | 7.63 | 9.72 | 7.67 | at least 6 |
+| Conversion gain, 10 mismatch samples at tt (dB) | 9.58 to 10.36 | | | | | at least 6 |
+| Active power (mW) | 12.58 | | | | | at most 15 |
+| Two-tone IIP3 (dBm) | 0.76 | 1.06 | 0.94 | 0.51 | 0.81 | at least -3 |
+| CMFB phase margin (deg) | 76.1 | 76.9 | 71.6 | 71.3 | 72.9 | at least 55 |
+| CMFB phase margin, 20 mismatch samples at tt (deg) | 73.6 to 79.3 | | | | | at least 55 |
+| Gain 500 ns after PD release, distance from final (dB) | 0.0005 | 0.0015 | 0.0056 | 0.0002 | 0.0072 | at most 1 |
+| Final gain, whole circuit with sequencer (dB) | 10.01 | 9.66 | 7.62 | 9.73 | 7.67 | at least 6 |
+| Power-down supply current (uA) | 0.0013 | 0.0008 | 0.0097 | 0.028 | 0.025 | at most 2 |
+| LO at the quad gates, peak differential (V) | 0.754 | 0.747 | 0.661 | 0.725 | 0.687 | at least 0.6 (own row) |
+| LO at the quad gates, 10 mismatch samples at tt (V) | 0.716 to 0.777 | | | | | at least 0.6 (own row) |
+| Least quad-gate common mode after LO_EN (V) | 1.182 | 1.164 | 1.157 | 1.193 | 1.131 | at least 1.1 (own row) |
 | DSB noise figure, .noise estimate with the quad frozen (dB) | 13.9 | | | | | stretch, at most 12 |
+
+Drawing the limiter, the bias block and the wires between the blocks moved the figures little, as the
+worst corners show. The core-only figures are from the same command at commit 92a943e, with the core
+extracted, the limiter and bias block from their schematics and the wires between the blocks estimated.
+The LO there came from the limiter bench with those estimates.
+
+| Figure, worst corner | Analog level extracted (be0f475) | Core only (92a943e) |
+|---|---|---|
+| Conversion gain, least (dB) | 7.63 (ss_hot) | 7.54 (ss_hot) |
+| Two-tone IIP3, least (dBm) | 0.51 (ff_hot) | 0.55 (ff_hot) |
+| Active power at tt (mW) | 12.58 | 12.63 |
+| LO at the quad gates, least (V) | 0.661 (ss_hot) | 0.700 (ss_hot) |
+| Quad-gate common mode, least (V) | 1.131 (ff_hot_lowv) | 1.162 (ff_hot_lowv) |
+| CMFB phase margin, least (deg) | 71.3 (ff_hot) | 70.7 (ss_hot) |
+| Power-down current, most (uA) | 0.028 (ff_hot) | 0.026 (ff_hot) |
 
 The IIP3 is read at -19 and -13 dBm tones and then up toward the level where the tones sit 10 dB below
 the intercept. The figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm
@@ -67,43 +100,43 @@ model/mixer_rn.sv is a SystemVerilog real-number model for the receiver's own si
 voltage passes a cubic term with a clip level, the quad multiplies it by the LO's sign, and the IF
 current drives one pole. Its defaults are the typical corner's parameters, and the model bench
 (`signoff sim signoff/erdgilbertmixer.toml model --corner CORNER`) reads them afresh at each corner from
-runs of the extracted core, then compares the model in Icarus with a whole-circuit transient.
+runs of the extracted analog level, then compares the model in Icarus with a whole-circuit transient.
 
 | Parameter | Read from | tt |
 |---|---|---|
-| GM_ETA | IF short-circuit current at 250 MHz over the gate amplitude, times pi/2, limiter's own LO | 5.196 mS |
-| R_P, C_P | a 250 MHz current into the IF port while the quad switches, IF load on | 599.0 ohm, 827.7 fF |
-| R_CLAMP | the conductance that the closed clamp adds to the port, LO frozen | 261.2 ohm |
-| A3 | the worse IM3 product of the core's two-tone run at -19 dBm | 2.709 /V^2 |
-| V_CLIP | the model's intercept at -13 dBm put on the core's | 350.8 mV |
+| GM_ETA | IF short-circuit current at 250 MHz over the gate amplitude, times pi/2, limiter's own LO | 5.167 mS |
+| R_P, C_P | a 250 MHz current into the IF port while the quad switches, IF load on | 612.3 ohm, 826.1 fF |
+| R_CLAMP | the conductance that the closed clamp adds to the port, LO frozen | 260.8 ohm |
+| A3 | the worse IM3 product of the core's two-tone run at -19 dBm | 2.900 /V^2 |
+| V_CLIP | the model's intercept at -13 dBm put on the core's | 339.0 mV |
 | TAU_LO | the LO's settling after LO_EN in the wake bench (fixed) | 5 ns |
 
 The bench also prints the core's own IF port, R_own and C_own, which are R_P and C_P with the IF load
 (1 kohm and 0.5 pF a side) taken out, and the gain composed from the parameters,
 Gc = (4/pi) GM_ETA |R_P parallel C_P| at 250 MHz. The table shows where the gain goes at each corner.
-The load alone would give the port 786 ohm at 250 MHz, and the core's own port pulls it down to 410 to
-473 ohm. Figures from the same sign-off run:
+The load alone would give the port 786 ohm at 250 MHz, and the core's own port pulls it down to 413 to
+479 ohm. Figures from the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv |
 |---|---|---|---|---|---|
-| GM_ETA (mS) | 5.196 | 5.022 | 4.417 | 5.324 | 4.632 |
-| R_P (ohm) | 599.0 | 595.6 | 520.8 | 551.3 | 486.0 |
-| C_P (fF) | 827.7 | 844.5 | 868.5 | 804.4 | 836.7 |
-| R_own (ohm) | 1494 | 1473 | 1087 | 1229 | 945 |
-| C_own (fF) | 327.7 | 344.5 | 368.5 | 304.4 | 336.7 |
-| R_CLAMP (ohm) | 261.2 | 612.6 | 470.3 | 192.5 | 257.4 |
-| A3 (1/V^2) | 2.709 | 2.384 | 2.358 | 3.076 | 2.678 |
-| V_CLIP (mV) | 350.8 (knee) | 266.7 | 258.6 | 329.2 (knee) | 263.7 |
-| Composed gain (dB) | 9.90 | 9.51 | 7.56 | 9.73 | 7.66 |
-| Gain, model (transistors) (dB) | 9.89 (9.94) | 9.50 (9.53) | 7.55 (7.54) | 9.72 (9.76) | 7.65 (7.68) |
-| Gain error (dB) | 0.043 | 0.025 | 0.011 | 0.038 | 0.024 |
-| IIP3 at -19 and -13 dBm tones, model (transistors) (dBm) | 1.07 (1.08) | 1.40 (1.41) | 1.09 (1.10) | 0.54 (0.55) | 0.92 (0.93) |
+| GM_ETA (mS) | 5.167 | 4.992 | 4.378 | 5.283 | 4.590 |
+| R_P (ohm) | 612.3 | 615.2 | 535.1 | 555.0 | 492.0 |
+| C_P (fF) | 826.1 | 841.8 | 866.4 | 806.3 | 835.5 |
+| R_own (ohm) | 1579 | 1599 | 1151 | 1247 | 969 |
+| C_own (fF) | 326.1 | 341.8 | 366.4 | 306.3 | 335.5 |
+| R_CLAMP (ohm) | 260.8 | 610.7 | 469.6 | 192.3 | 257.2 |
+| A3 (1/V^2) | 2.900 | 2.696 | 2.532 | 3.095 | 2.840 |
+| V_CLIP (mV) | 339.0 (knee) | 351.6 (knee) | 261.1 | 328.2 (knee) | 269.8 |
+| Composed gain (dB) | 9.98 | 9.64 | 7.64 | 9.70 | 7.66 |
+| Gain, model (transistors) (dB) | 9.97 (10.01) | 9.63 (9.66) | 7.64 (7.63) | 9.69 (9.72) | 7.65 (7.67) |
+| Gain error (dB) | 0.037 | 0.024 | 0.009 | 0.032 | 0.021 |
+| IIP3 at -19 and -13 dBm tones, model (transistors) (dBm) | 0.75 (0.76) | 1.05 (1.06) | 0.92 (0.94) | 0.50 (0.51) | 0.80 (0.81) |
 
 The composed gain sits above the model's Icarus reading by 0.006 to 0.008 dB, which is the cubic term at
 the -30 dBm test tone, and the model's gain error is the distance from the whole-circuit transient.
-The IIP3 here is the lower of the two readings. At ff_hot and tt the transistors' intercept rises with
-the tone level (from 0.55 dBm at -19 dBm to 1.07 dBm at -13 dBm at ff_hot), which a compressive clip
-can't follow, so V_CLIP stays at the knee of the cubic term there. doc/sweeps.md has the model's
+The IIP3 here is the lower of the two readings. At tt, ss_cold and ff_hot the transistors' intercept
+rises with the tone level (from 0.51 dBm at -19 dBm to 1.04 dBm at -13 dBm at ff_hot), which a
+compressive clip can't follow, so V_CLIP stays at the knee of the cubic term there. doc/sweeps.md has the model's
 blocker and close two-tone sweeps.
 
 ## Sequencer
@@ -121,14 +154,15 @@ with a 40 MHz clock, slow and fast Liberty and a 5 % derate (flow/). Figures fro
 
 ## Planted faults
 
-Each is a patch that signoff applies to a copy, and each must fail its row.
+Each is a patch that signoff applies to a copy, and each must fail its row or check.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/miller_cap_slip.patch | Miller caps drawn 3 x 3 um instead of 7 x 7, schematic and layout | cmfb_phase_margin |
-| tests/faults/tail_reference_slip.patch | tail reference device in bias_mirror a quarter of its width | model_gain (model gain -6.04 to -4.77 dB) |
+| tests/faults/miller_cap_slip.patch | Miller caps drawn 3 x 3 um instead of 7 x 7, schematic and layout | cmfb_phase_margin (30.5 to 36.8 deg) |
+| tests/faults/tail_reference_slip.patch | tail reference device in bias_mirror a quarter of its width, schematic and layout | model_gain (model gain -6.01 to -4.69 dB) |
 | tests/faults/lo_enable_late.patch | LO_EN on a count-greater comparison, one edge late | sequencer_bench (9 failed checks) |
-| tests/faults/quad_gates_exchanged.patch | two quad gates exchanged in the layout | LVS of signoff/mixer_core.toml |
+| tests/faults/quad_gates_exchanged.patch | two quad gates exchanged in the core's layout | LVS of signoff/mixer_analog.toml |
+| tests/faults/tap_on_wrong_output.patch | the limiter's output-side tap resistors on the opposite outputs in its layout | LVS of signoff/mixer_analog.toml |
 
 ## Running it
 
@@ -143,9 +177,9 @@ Other targets run parts of it, or records that CI does not make:
 
 ```
 make demo      # conversion and two-tone benches at tt: gain, IIP3 and power
-make layout    # the Gilbert core drawn in Magic, with its plot in doc/mixer_core_layout.png
+make layout    # every cell drawn in Magic, with plots in doc/mixer_core_layout.png and doc/mixer_analog_layout.png
 make headroom  # stack margins at -13 dBm tones at every corner and crossing (schematic)
-make crossings # each row's bench at the crossings (extracted core, about 10 minutes)
+make crossings # each row's bench at the crossings (extracted analog level, about 15 minutes)
 make sweeps    # blocker and close two-tone sweeps on the real-number model in Icarus (about 10 minutes)
 make curves    # the transistor runs behind the datasheet's curves at tt, then the plots
 ```
@@ -155,8 +189,8 @@ transistor tables there, and `make plots` draws doc/curves/*.png from the record
 names the command and commit that made it. The plots need gnuplot (`apt-get install gnuplot-nox`), which
 `.ci/run` does not install because CI makes no curves.
 
-`.ci/run` installs the Debian packages it needs (tcl, tcllib, make, rsync, patch), builds every netlist, the core's
-layout and extraction and the sequencer from source, and calls `make test`. At its end, a failed step's
+`.ci/run` installs the Debian packages it needs (tcl, tcllib, make, rsync, patch), builds every netlist,
+every cell's layout and extraction and the sequencer from source, and calls `make test`. At its end, a failed step's
 too, it prints signoff/pending with its wall time and its CPU time (user and system, children included).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
@@ -172,13 +206,13 @@ OpenROAD flow under `FLOW_HOME`, and the sky130A PDK under `PDK_ROOT`.
 |---|---|
 | xschem/ | leaf schematics: gm_stage, switch_quad, load_cmfb, cmfb_amp, lo_limiter, bias_mirror |
 | spice/ | mixer_core and mixer_analog, the levels above the leaves |
-| layout/ | the Magic script that draws mixer_core from the kit's device generators, its plotter and its extraction configuration |
+| layout/ | a Magic script for each drawn cell (mixer_core, lo_limiter, bias_mirror, mixer_analog), the drawing helpers they share (draw.tcl), the plotter and the extraction configuration |
 | rtl/ | wake_sequencer.sv |
 | flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | model/ | the real-number model mixer_rn.sv, the sweep bench and its Fourier meter |
 | bench/ | ngspice decks, one per figure family, and the model's Icarus testbench |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |
 | tests/ | tcltest and Icarus tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configurations (the macro, and the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and the drawn analog level), the locked limits and the pending list |
 | crossings/ | the configuration with the crossings of the specification's ranges, for runs outside CI |
 | curves/ | the configuration with the datasheet's curve benches, for runs outside CI |
