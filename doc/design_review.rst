@@ -172,7 +172,12 @@ block are simulated from their schematics, unless the row says otherwise.
      - Listing the drawn analog level alone strands the benches that instantiate the leaves.
      - Medium
      - The leaves stay listed with their layouts, and mixer_analog is listed beside them once drawn.
-     - Not built yet: mixer_analog is not drawn, and the configurations list the leaves as before.
+     - Built at be0f475. Both configurations list mixer_analog with its layout beside the three leaves.
+       In ``signoff run signoff/erdgilbertmixer.toml`` each run folder's cells.spice shows the netlist:
+       conversion, twotone, wake, powerdown and the model's whole-circuit runs take mixer_analog's flat
+       extraction, and cmfb_loop, noise and the model's frozen-LO runs the leaves' own. The run read
+       SIGNOFF PASS at the five corners, and ``signoff run signoff/mixer_analog.toml`` matches all four
+       cells in LVS.
    * - R21
      - The macro's configuration as first planned is refused, and a gain row on its flat extraction
        costs about 11 minutes a corner.
@@ -193,8 +198,10 @@ block are simulated from their schematics, unless the row says otherwise.
      - Aims with margin before the limiter is drawn: at least 7 dB, 0 dBm and 0.65 V of LO at every
        corner and crossing, with the limiter's output wiring and MIM bottom plates estimated in
        lo_wiring (spice/mixer_analog.spice).
-     - Gain at least 7.54 dB and LO at least 0.700 V at the five corners, and at least 8.37 dB and 0.689 V at the three crossings (``make crossings``). The intercept at
-       ss_cold_rlow (-0.64 dBm) misses the aim and stands under headroom in signoff/pending.
+     - With the whole analog level extracted (be0f475): gain at least 7.63 dB and LO at least 0.661 V at
+       the five corners, and at least 8.37 dB and 0.657 V at the three crossings (``make crossings``).
+       The intercept at ss_cold_rlow (-0.73 dBm) misses the aim and stands under headroom in
+       signoff/pending.
    * - R24
      - CI time more than doubled, and CI may get two cores.
      - Medium

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 lassign $argv runs out
 set root [file dirname [file dirname [file normalize [info script]]]]
-set source "transistors at tt, Gilbert core from its extracted layout (Magic, fingers merged), limiter and bias block schematic"
+set source "transistors at tt, analog level from its extracted layout (Magic, fingers merged)"
 
 set hash [exec git -C $root rev-parse --short HEAD]
 if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
@@ -21,15 +21,21 @@ set curves {
 }
 
 foreach {bench table name title} $curves {
-    # The core must come from its layout: signoff names every cell it simulates from the schematic.
+    # The drawn cells must come from their layouts: signoff names every cell it simulates from the
+    # schematic, or says that every netlist was the configured one.
     set stream [open [file join $runs $bench.log] r]
     set log [read $stream]
     close $stream
-    if {![regexp -line {^Not a sign-off\. Schematic of (.*); runs in} $log -> schematic]} {
+    if {[regexp -line {^Not a sign-off\. Configured netlists; runs in} $log]} {
+        set schematic ""
+    } elseif {![regexp -line {^Not a sign-off\. Schematic of (.*); runs in} $log -> schematic]} {
         error "curve_tables: $bench.log does not say which cells were schematic"
     }
-    if {[string match *mixer_core* $schematic]} {
-        error "curve_tables: $bench ran the Gilbert core from its schematic"
+    set schematic_cells [split [string map {", " ,} $schematic] ,]
+    foreach cell {mixer_analog mixer_core lo_limiter bias_mirror} {
+        if {$cell in $schematic_cells} {
+            error "curve_tables: $bench ran $cell from its schematic"
+        }
     }
 
     set path [file join $runs $bench spec $bench tt $table]

@@ -52,18 +52,18 @@ enable at once.
 | 12 | IF_EN and READY: the clamp opens | 323.5 |
 
 The times are from the wake bench with PD falling 2 ns after a clock edge, which is the slowest phase. LO_EN
-and IF_EN read 173.5 and 323.5 ns at all five corners in the sign-off run below, and BIAS_EN 73.5 ns at tt
-in the wake curve's run. The gain 500 ns after the release is within 0.004 dB of its final value at every
+and IF_EN read 173.5 to 173.6 and 323.5 to 323.6 ns at the five corners in the sign-off run below, and BIAS_EN 73.5 ns at tt
+in the wake curve's run. The gain 500 ns after the release is within 0.008 dB of its final value at every
 corner. A supply that comes up with PD held low is safe, because every register state reaches all enables
 high by edge 12 (start-state test over all 512 states).
 
 ## Characteristics
 
-The figures come from `signoff run signoff/erdgilbertmixer.toml` at commit 92a943e, with the Gilbert core
-simulated from its extracted layout (Magic's extraction with the fingers merged) and the limiter and bias
-block from their schematics. They are taken from that run's report (build/signoff/erdgilbertmixer/report.json)
-and the benches' printouts in the same run. Min and max are over the five corners, and the corner that
-gives each is in brackets.
+The figures come from `signoff run signoff/erdgilbertmixer.toml -j 6` at commit be0f475, with the whole
+analog level (core, limiter, bias block, RF gate bias, enable inverters and the wires between them)
+simulated from its extracted layout (Magic's extraction with the fingers merged). They are taken from
+that run's report (build/signoff/erdgilbertmixer/report.json) and the benches' printouts in the same
+run. Min and max are over the five corners, and the corner that gives each is in brackets.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -75,24 +75,25 @@ gives each is in brackets.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, gate to IF | RF -30 dBm at 2.45 GHz, IF 250 MHz | 7.54 (ss_hot) | 9.94 | 9.94 (tt) | dB | at least 6 |
-| Conversion gain over 10 mismatch samples | tt | 9.90 | | 10.21 | dB | at least 6 |
-| Two-tone IIP3, available source power | 2.40 and 2.50 GHz, tones 10 dB below the intercept | 0.55 (ff_hot) | 1.08 | 1.41 (ss_cold) | dBm | at least -3, stretch +3 at tt |
-| Fundamental compression | two tones at -13 dBm | 0.81 (ss_cold) | 0.91 | 1.02 (ff_hot) | dB | |
-| Active power, IREF included | RF -30 dBm, LO running | 11.34 (ss_cold) | 12.63 | 13.93 (ff_hot) | mW | at most 15 at tt |
+| Voltage conversion gain, gate to IF | RF -30 dBm at 2.45 GHz, IF 250 MHz | 7.63 (ss_hot) | 10.01 | 10.01 (tt) | dB | at least 6 |
+| Conversion gain over 10 mismatch samples | tt | 9.58 | | 10.36 | dB | at least 6 |
+| Two-tone IIP3, available source power | 2.40 and 2.50 GHz, tones 10 dB below the intercept | 0.51 (ff_hot) | 0.76 | 1.06 (ss_cold) | dBm | at least -3, stretch +3 at tt |
+| Fundamental compression | two tones at -13 dBm | 0.89 (ss_cold) | 0.97 | 1.04 (ff_hot) | dB | |
+| Active power, IREF included | RF -30 dBm, LO running | 11.29 (ss_cold) | 12.58 | 13.85 (ff_hot) | mW | at most 15 at tt |
 | IF common mode | RF -30 dBm | 0.850 (ss_cold) | 0.896 | 0.942 (ff_hot) | V | |
-| CMFB phase margin | LO frozen in each state | 70.7 (ss_hot) | 75.6 | 76.1 (ss_cold) | deg | at least 55 |
-| CMFB phase margin over 20 mismatch samples | tt | 71.2 | | 78.4 | deg | at least 55 |
-| Gain 500 ns after PD release, distance from final | whole circuit with sequencer | 0.0001 (tt) | 0.0001 | 0.0033 (ff_hot_lowv) | dB | at most 1 |
-| Final gain, whole circuit with sequencer | after READY | 7.53 (ss_hot) | 9.94 | 9.94 (tt) | dB | at least 6 |
-| Power-down supply current | LO and CLK running, IREF excluded | 0.9 (ss_cold) | 1.3 | 25.5 (ff_hot) | nA | at most 2 uA at ff_hot |
-| LO at the quad gates, peak differential | LO -5 dBm | 0.700 (ss_hot) | 0.795 | 0.795 (tt) | V | at least 0.6 (the project's own row) |
+| CMFB phase margin | LO frozen in each state | 71.3 (ff_hot) | 76.1 | 76.9 (ss_cold) | deg | at least 55 |
+| CMFB phase margin over 20 mismatch samples | tt | 73.6 | | 79.3 | deg | at least 55 |
+| Gain 500 ns after PD release, distance from final | whole circuit with sequencer | 0.0002 (ff_hot) | 0.0005 | 0.0072 (ff_hot_lowv) | dB | at most 1 |
+| Final gain, whole circuit with sequencer | after READY | 7.62 (ss_hot) | 10.01 | 10.01 (tt) | dB | at least 6 |
+| Power-down supply current | LO and CLK running, IREF excluded | 0.8 (ss_cold) | 1.3 | 27.8 (ff_hot) | nA | at most 2 uA at ff_hot |
+| LO at the quad gates, peak differential | LO -5 dBm | 0.661 (ss_hot) | 0.754 | 0.754 (tt) | V | at least 0.6 (the project's own row) |
+| LO at the quad gates over 10 mismatch samples | tt | 0.716 | | 0.777 | V | at least 0.6 (the project's own row) |
 | DSB noise figure, estimate from .noise | quad frozen in each state, 250 MHz | | 13.9 | | dB | stretch, at most 12 |
 
 The two-tone intercept is read at -19 and -13 dBm tones and then stepped up toward the level where the
 tones sit 10 dB below it. Each IM3 product (100 and 400 MHz) is referred through the gain at its own IF, and
 the figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm at tt is missed
-(1.08 dBm), and so is the noise figure's (13.9 dB against 12 dB). Power at the four other corners is
+(0.76 dBm), and so is the noise figure's (13.9 dB against 12 dB). Power at the four other corners is
 printed by the conversion bench and not judged, because the specification sets it at tt alone.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
@@ -102,7 +103,7 @@ state counts. The tails are the largest contributors.
 
 The same rows were also run at three crossings of the specification's ranges (slow and cold or hot with
 low resistors at 1.71 V, fast and hot at 1.71 V). Every row holds there, with the gain between 8.37 dB (ff_hot_low)
-and 11.11 dB (ss_cold_rlow) and the IIP3 down to -0.64 dBm at ss_cold_rlow (doc/crossings.md).
+and 11.17 dB (ss_cold_rlow) and the IIP3 down to -0.73 dBm at ss_cold_rlow (doc/crossings.md).
 
 ## Curves
 
@@ -140,10 +141,23 @@ Gain drop of a -40 dBm wanted tone at 2.45 GHz against the level of a blocker at
 band (blocker sweep of `make sweeps`, real-number model). The model has no memory ahead of its IF pole, so
 the offsets fall on one curve. The wanted tone loses 1 dB beside a -11.8 dBm blocker (doc/sweeps.md).
 
-![Gilbert core layout](mixer_core_layout.png)
+![Analog level layout](mixer_analog_layout.png)
 
-The Gilbert core as drawn by layout/mixer_core.tcl (`make layout`): gm stage, common-centroid quad, loads
-and CMFB amplifier. The limiter and bias block are not drawn.
+The analog level as drawn by layout/mixer_analog.tcl (`make layout`). The Gilbert core sits in the
+middle, the LO limiter south of it on the same axis and the bias block to the east, with the enable
+inverters beside it. The RF pair enters at the south edge on met5 over the limiter's centre, LOP and LON
+at the limiter's input plates on the south edge, IFP and IFN at the north edge, and IREF and the three
+enables at the east edge.
+
+| Cell | Drawn by | Area (um2) |
+|---|---|---|
+| mixer_analog (165.4 x 260.2 um) | layout/mixer_analog.tcl | 43,034 |
+| mixer_core | layout/mixer_core.tcl | 15,482 |
+| lo_limiter | layout/lo_limiter.tcl | 8,551 |
+| bias_mirror | layout/bias_mirror.tcl | 6,437 |
+
+The areas are signoff's figures from `signoff run signoff/mixer_analog.toml` at commit be0f475, where
+every cell is DRC clean in the kit's KLayout deck and in Magic and matches its schematic in LVS.
 
 ## Real-number model
 
@@ -166,16 +180,16 @@ enables, and its IF changes on every input event, so its inputs should be driven
 | A3, V_CLIP | 1/V^2, V | cubic term and clip level of the gate voltage |
 | TAU_LO | s | rise of the conversion after LO_EN |
 
-The defaults are the parameters read at tt (GM_ETA 5.196 mS, R_P 599.0 ohm, C_P 827.7 fF, R_CLAMP
-261.2 ohm, A3 2.709 /V^2, V_CLIP 350.8 mV, TAU_LO 5 ns). The model bench reads them afresh at each corner
-from runs of the extracted core and compares the model with the transistors in the same sign-off run as
-the characteristics above.
+The defaults are the parameters read at tt (GM_ETA 5.167 mS, R_P 612.3 ohm, C_P 826.1 fF, R_CLAMP
+260.8 ohm, A3 2.900 /V^2, V_CLIP 339.0 mV, TAU_LO 5 ns). The model bench reads them afresh at each corner
+from runs of the extracted analog level and compares the model with the transistors in the same sign-off
+run as the characteristics above.
 
 | Figure | Min | Typ (tt) | Max | Unit | Specification |
 |---|---|---|---|---|---|
-| Model gain, gate to IF at 250 MHz | 7.55 (ss_hot) | 9.89 | 9.89 (tt) | dB | |
-| Model gain against the transistors, distance | 0.011 (ss_hot) | 0.043 | 0.043 (tt) | dB | at most 0.5 |
-| Model IIP3 at -19 and -13 dBm tones, the lower | 0.54 (ff_hot) | 1.07 | 1.40 (ss_cold) | dBm | |
+| Model gain, gate to IF at 250 MHz | 7.64 (ss_hot) | 9.97 | 9.97 (tt) | dB | |
+| Model gain against the transistors, distance | 0.009 (ss_hot) | 0.037 | 0.037 (tt) | dB | at most 0.5 |
+| Model IIP3 at -19 and -13 dBm tones, the lower | 0.50 (ff_hot) | 0.75 | 1.05 (ss_cold) | dBm | |
 
 The blocker and close two-tone sweeps of doc/sweeps.md run on this model (`make sweeps`, about 10 minutes
 on two cores). A -40 dBm wanted tone loses 1 dB beside a -11.8 dBm in-band blocker at every offset, and
