@@ -108,21 +108,20 @@ and 11.17 dB (ss_cold_rlow) and the IIP3 down to -0.73 dBm at ss_cold_rlow (doc/
 ## Curves
 
 The transistor curves are from `make curve-data`, which runs curves/curves.toml (the project's
-configuration with three more benches) at tt with the core extracted and the limiter and bias block
-schematic. `make plots` draws them with scripts/plot_curves.tcl. Each table in doc/curves names the
+configuration with three more benches) at tt with the whole analog level extracted. `make plots` draws them with scripts/plot_curves.tcl. Each table in doc/curves names the
 command and commit that made it, and each plot carries the run and commit in a corner.
 
 ![Conversion gain against IF frequency](curves/gain_if.png)
 
 Conversion gain from the gate to the IF, with the RF at -30 dBm swept from 2.25 to 2.65 GHz so that the IF
-runs from 50 to 450 MHz (gain_curve bench, transistors, core extracted, tt). The gain falls with the pole
+runs from 50 to 450 MHz (gain_curve bench, transistors, analog level extracted, tt). The gain falls with the pole
 at the IF (loads, IF wiring and the 0.25 pF load), and a single pole near 313 MHz fits the curve within
 0.05 dB from 50 to 450 MHz.
 
 ![Fundamental and IM3 against tone level](curves/two_tone.png)
 
-IF amplitudes of two tones at 2.40 and 2.50 GHz against their level (level_curve bench, transistors, core
-extracted, tt). The points are the fundamental at 200 MHz and the IM3 products at 100 and 400 MHz. The lines
+IF amplitudes of two tones at 2.40 and 2.50 GHz against their level (level_curve bench, transistors, analog
+level extracted, tt). The points are the fundamental at 200 MHz and the IM3 products at 100 and 400 MHz. The lines
 are the real-number model from `make sweeps` at the same frequencies (100 MHz spacing in doc/sweeps.md),
 with its parameters from the model bench at tt. The model's worse product (100 MHz) lies 0.6 dB above
 the transistors' at -20 dBm tones and 1.4 dB above at -10 dBm. Its 400 MHz product lies 4.2 dB above
@@ -131,15 +130,15 @@ theirs at -20 dBm, because the model's cubic term has no memory and gives both p
 ![IF amplitude after PD release](curves/wake.png)
 
 IF amplitude at 250 MHz in 20 ns windows against the end of each window after PD falls, with the enable
-edges dashed (wake_curve bench, the wake bench's deck with the sequencer RTL in d_cosim, transistors, core
-extracted, tt). A small signal passes the closed clamp from LO_EN on, and the IF reaches its full
+edges dashed (wake_curve bench, the wake bench's deck with the sequencer RTL in d_cosim, transistors, analog
+level extracted, tt). A small signal passes the closed clamp from LO_EN on, and the IF reaches its full
 amplitude within 30 ns of IF_EN.
 
 ![Blocker desensitisation on the model](curves/blocker.png)
 
 Gain drop of a -40 dBm wanted tone at 2.45 GHz against the level of a blocker at eight offsets inside the
 band (blocker sweep of `make sweeps`, real-number model). The model has no memory ahead of its IF pole, so
-the offsets fall on one curve. The wanted tone loses 1 dB beside a -11.8 dBm blocker (doc/sweeps.md).
+the offsets fall on one curve. The wanted tone loses 1 dB beside a -12.1 dBm blocker (doc/sweeps.md).
 
 ![Analog level layout](mixer_analog_layout.png)
 
@@ -192,5 +191,5 @@ run as the characteristics above.
 | Model IIP3 at -19 and -13 dBm tones, the lower | 0.50 (ff_hot) | 0.75 | 1.05 (ss_cold) | dBm | |
 
 The blocker and close two-tone sweeps of doc/sweeps.md run on this model (`make sweeps`, about 10 minutes
-on two cores). A -40 dBm wanted tone loses 1 dB beside a -11.8 dBm in-band blocker at every offset, and
-the close two-tone figure is 0.90 dBm at every spacing from 1 to 100 MHz.
+on two cores). A -40 dBm wanted tone loses 1 dB beside a -12.1 dBm in-band blocker at every offset, and
+the close two-tone figure is 0.60 dBm at every spacing from 1 to 100 MHz.
