@@ -209,4 +209,5 @@ block are simulated from their schematics, unless the row says otherwise.
        The slowest benches are shortened first, never rows or corners.
      - The macro's whole sign-off took 66 CPU-minutes at 92a943e (``/usr/bin/time``, ``-j 6``). A clean
        clone's ``.ci/run`` at b53edb4 with an empty HOME passed in 834 s of wall time and 65.7
-       CPU-minutes on this 8-core machine.
+       CPU-minutes on this 8-core machine. With the whole analog level extracted, a clean clone's
+       ``.ci/run`` at 5137315 with an empty HOME passed in 801 s and 59.7 CPU-minutes.

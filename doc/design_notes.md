@@ -609,3 +609,7 @@ over 75 to 100 ns at tt, and 0.02460 and 0.02461 uA at ff_hot, where the row bin
 After the core and limiter were reworked, the macro's whole sign-off at commit 92a943e took 66
 CPU-minutes with six jobs, and a clean clone's `.ci/run` at commit b53edb4, with an empty HOME, took
 834 s of wall time and 65.7 CPU-minutes on this 8-core machine.
+
+With the whole analog level drawn and extracted, a clean clone's `.ci/run` at commit 5137315, with an
+empty HOME, took 801 s of wall time and 59.7 CPU-minutes on this machine, and the macro's sign-off alone
+took 57 CPU-minutes at be0f475 with six jobs.
