@@ -516,7 +516,6 @@ proc resistor_heads {info x y} {
 
 # The drawing flattened into one cell with its labels, saved as .mag and GDS and checked by Magic's DRC
 proc write_cell {name labels} {
-    global out_dir
     select top cell
     flatten $name
     load $name -silent
@@ -527,6 +526,12 @@ proc write_cell {name labels} {
         lassign $entry net layer x1 y1 x2 y2
         puts "port $net $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]"
     }
+    save_cell $name
+}
+
+# The loaded cell saved as .mag and GDS in out_dir, with Magic's DRC count
+proc save_cell {name} {
+    global out_dir
     cd $out_dir
     save $name
     gds write $name.gds

@@ -648,12 +648,5 @@ foreach entry [concat $port_labels [lsearch -all -inline -index 6 $labels 0]] { 
 select top cell
 puts "mixer_analog bbox [box values]"
 puts "placed: limiter origin (0, $lim_y0), bias block origin ($bias_x, $bias_y), enable rows at $row_y and $lo_row_y"
-cd $out_dir
-save mixer_analog
-gds write mixer_analog.gds
-drc catchup
-drc check
-drc catchup
-puts "magic DRC [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange [lindex $boxes 0] 0 3]" }
+save_cell mixer_analog
 quit -noprompt
