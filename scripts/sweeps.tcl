@@ -193,3 +193,86 @@ proc sweeps::two_tone_summary {gains sweep} {
     }
     return $result
 }
+
+# A recorded curve table from doc/curves: comment lines first, the last of them naming the columns.
+# Returns a dict from column name to a list of numbers, as measure::read_table does.
+proc sweeps::curve_table {path} {
+    if {![file readable $path]} {
+        error "sweeps: no table at $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+
+    set names {}
+    set rows {}
+    foreach line $lines {
+        if {[string match #* $line]} {
+            if {[llength $rows]} {
+                error "sweeps: $path has a comment line among its rows"
+            }
+            set names [regexp -all -inline {\S+} [string range $line 1 end]]
+        } elseif {[string trim $line] ne ""} {
+            lappend rows $line
+        }
+    }
+    if {[llength $names] < 2} {
+        error "sweeps: $path has no comment line naming its columns"
+    }
+    if {[llength $rows] == 0} {
+        error "sweeps: $path holds no row of numbers"
+    }
+
+    foreach name $names {
+        dict set table $name {}
+    }
+    foreach line $rows {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "sweeps: $path has a row of [llength $words] fields under [llength $names] columns"
+        }
+        foreach name $names word $words {
+            dict lappend table $name [number $word]
+        }
+    }
+    return $table
+}
+
+# Levels at which one column of drops first reaches each of the given drops, each interpolated
+# linearly in level between the two readings around it
+proc sweeps::levels_for_drops {table level_column drop_column drops} {
+    set levels [measure::column $table $level_column]
+    set values [measure::column $table $drop_column]
+    set result {}
+    foreach drop $drops {
+        set crossing [first_reaching $levels $values $drop]
+        if {[lindex $crossing 0] ne "between"} {
+            error "sweeps: $drop_column reaches $drop dB [lindex $crossing 0] the readings, not between them"
+        }
+        lappend result [lindex $crossing 1]
+    }
+    return $result
+}
+
+# Gain drop (dB) of the wanted tone beside a blocker, from its gains alone and beside it
+proc sweeps::gain_drop {alone_db beside_db} {
+    return [expr {[number $alone_db] - [number $beside_db]}]
+}
+
+# Gain (dB) of one tone from the source's EMF to the IF, read over a window that must hold whole
+# periods of every tone at the IF, because a strong tone left over a part period leaks into the bin
+proc sweeps::tone_gain {times values emf frequency from to tones} {
+    foreach name {emf frequency from to} {
+        set $name [number [set $name]]
+    }
+    foreach tone [concat $frequency $tones] {
+        set periods [expr {($to - $from) * [number $tone]}]
+        if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
+            error "sweeps: $tone Hz does not fit whole periods in $from to $to"
+        }
+    }
+    if {$emf <= 0} {
+        error "sweeps: an EMF of $emf"
+    }
+    return [measure::db20 [expr {[measure::amplitude $times $values $frequency $from $to] / $emf}]]
+}

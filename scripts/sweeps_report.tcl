@@ -177,6 +177,72 @@ lappend lines "| Blocker (dBm) | [join [lmap offset $offsets {format "%s MHz" $o
 lappend lines "|---|[string repeat ---| [llength $offsets]]"
 lappend lines {*}$drop_rows ""
 
+# The transistor bench at the model's 0.5, 1 and 2 dB levels, when its record is there
+set record_path [file join $root doc curves blocker_transistor.txt]
+if {[file exists $record_path]} {
+    set record [sweeps::curve_table $record_path]
+    set stream [open $record_path r]
+    set record_text [read $stream]
+    close $stream
+    if {![regexp -line {commit ([0-9a-f]+( with uncommitted changes)?)$} $record_text -> record_commit]
+            || ![regexp -line {gain_db = ([-0-9.]+) \(EMF to IF\), gate_gain_db = ([-0-9.]+)} $record_text -> \
+                record_gain record_gate_gain]
+            || ![regexp -line {^# model parameters: (.*)$} $record_text -> record_parameters]} {
+        error "sweeps_report: $record_path lacks its commit, gains or model parameters"
+    }
+    set column [lsearch -exact -real -index 0 $blocker 30.0]
+    if {$column < 0} {
+        error "sweeps_report: the sweep has no 30 MHz offset to set beside the transistors"
+    }
+    set sweep_levels [lmap reading [lindex $blocker $column 1] {lindex $reading 0}]
+    set sweep_drops [lmap reading [lindex $blocker $column 1] {lindex $reading 1}]
+    set rows {}
+    set optimistic {}
+    set pessimistic {}
+    set worst 0.0
+    foreach recorded [measure::column $record model_drop_db] level [measure::column $record blocker_dbm] \
+            transistor [measure::column $record drop_db] gate [measure::column $record blocker_gate_mv] {
+        set model_drop [sweeps::at_level $sweep_levels $sweep_drops $level]
+        set difference [expr {$model_drop - $transistor}]
+        set worst [expr {max($worst, abs($difference))}]
+        if {$difference < -0.05} {
+            lappend optimistic [format %.1f $level]
+        } elseif {$difference > 0.05} {
+            lappend pessimistic [format %.1f $level]
+        }
+        lappend rows [markdown_row [list [format %g $recorded] [format %.2f $level] [format %.0f $gate] \
+            [format %.2f $model_drop] [format %.2f $transistor] [format %+.2f $difference]]]
+    }
+
+    lappend lines "## Against the transistors" ""
+    lappend lines [wrap "The transistor bench (scripts/blocker.tcl, `make blocker`) runs the extracted analog level at tt\
+with the same wanted tone and a blocker at 2.48 GHz, 30 MHz above it. Its levels are where this sweep's\
+30 MHz column reached 0.5, 1 and 2 dB of drop, read linearly in level between the 2 dB steps. The tones\
+sit on a 10 MHz grid, so its Fourier window is 60 to 160 ns. Alone the wanted tone sees\
+[format %.2f $record_gain] dB from EMF to IF on the transistors ([format %.2f $record_gate_gain] dB from\
+the gate), against the model's [format %.2f $reference_gain] dB. The figures are from\
+doc/curves/blocker_transistor.txt, commit $record_commit."] ""
+    lappend lines "| Model's drop when read (dB) | Blocker (dBm) | Blocker at the gate (mV) | Model drop (dB) | Transistor drop (dB) | Model minus transistors (dB) |"
+    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}$rows ""
+    set words {}
+    if {[llength $optimistic]} {
+        lappend words "The model is optimistic, with less drop than the transistors, at [join $optimistic { and }] dBm."
+    }
+    if {[llength $pessimistic]} {
+        lappend words "The model reads more drop than the transistors at [join $pessimistic { and }] dBm."
+    }
+    if {[llength $optimistic] + [llength $pessimistic] == 0} {
+        lappend words "The model and the transistors agree within 0.05 dB at every level."
+    }
+    lappend words "The largest difference is [format %.2f $worst] dB."
+    if {$record_parameters ne $parameter_text} {
+        lappend words "The levels were read from the model as it was then ($record_parameters), so they no\
+longer sit at exactly 0.5, 1 and 2 dB of this sweep."
+    }
+    lappend lines [wrap [join $words " "]] ""
+}
+
 lappend lines "## Close two-tone tests" ""
 lappend lines [wrap "The tones sit at 2.40 GHz and 2.40 GHz plus the spacing, at equal levels from -30 to 0 dBm in 2 dB\
 steps. The IM3 products at 2f1 - f2 and 2f2 - f1 fall at 200 MHz less the spacing and 200 MHz plus twice\

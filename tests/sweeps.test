@@ -17,6 +17,23 @@ proc case {name} {
     measure::read_table [file join $cases $name]
 }
 
+# Uniform samples of a sum of sines {amplitude frequency phase_deg} plus an offset
+proc sampled {offset tones step stop} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop + 1e-18} {incr index} {
+        set time [expr {$index * $step}]
+        set value $offset
+        foreach {amplitude frequency phase} $tones {
+            set value [expr {$value + $amplitude * sin(2.0 * $pi * $frequency * $time + $phase * $pi / 180.0)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
 # 0.3 V at 250 MHz that starts at 100 ns, on a 0.9 V offset, sampled every 5 ps from 40 to 300 ns
 proc burst {} {
     set pi [expr {acos(-1.0)}]
@@ -189,6 +206,70 @@ test two-tone-dbc "IM3 against its own fundamental" -body {
 test two-tone-no-gain "a spacing with no gain row fails" -body {
     sweeps::two_tone_summary [case sweeps_blocker_reference.txt] [case sweeps_two_tone_sweep.txt]
 } -returnCodes error -match glob -result {*no column*}
+
+# Recorded curve tables and the model's blocker levels. Column drop_30_mhz reaches 0.5 dB at -15 dBm,
+# 1 dB on its -12 dBm row and 2 dB at -9 dBm; drop_-5_mhz reaches 0.5 dB only at its last row.
+test curve-columns "a recorded table's columns come from its last comment line" -body {
+    set table [sweeps::curve_table [file join $cases sweeps_curve_blocker.txt]]
+    list [dict keys $table] [measure::column $table drop_30_mhz]
+} -result {{blocker_dbm drop_-5_mhz drop_30_mhz} {0.4 0.6 1.0 1.5 2.5}}
+
+test curve-levels "levels at 0.5, 1 and 2 dB of drop" -body {
+    set table [sweeps::curve_table [file join $cases sweeps_curve_blocker.txt]]
+    lmap level [sweeps::levels_for_drops $table blocker_dbm drop_30_mhz {0.5 1 2}] {format %.4f $level}
+} -result {-15.0000 -12.0000 -9.0000}
+
+test curve-other-column "another offset's column gives its own level" -body {
+    set table [sweeps::curve_table [file join $cases sweeps_curve_blocker.txt]]
+    sweeps::levels_for_drops $table blocker_dbm drop_-5_mhz 0.45
+} -match near -result {-9.0 1e-9}
+
+test curve-unreached "a drop the column never reaches fails" -body {
+    set table [sweeps::curve_table [file join $cases sweeps_curve_blocker.txt]]
+    sweeps::levels_for_drops $table blocker_dbm drop_30_mhz {1 3}
+} -returnCodes error -match glob -result {*reaches 3 dB above*}
+
+test curve-no-column "a missing offset fails" -body {
+    set table [sweeps::curve_table [file join $cases sweeps_curve_blocker.txt]]
+    sweeps::levels_for_drops $table blocker_dbm drop_25_mhz 1
+} -returnCodes error -match glob -result {*no column*}
+
+test curve-garbled "a garbled row fails" -body {
+    sweeps::curve_table [file join $cases sweeps_curve_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test curve-unnamed "a table with no column names fails" -body {
+    sweeps::curve_table [file join $cases sweeps_curve_unnamed.txt]
+} -returnCodes error -match glob -result {*no comment line naming*}
+
+test curve-missing "a missing table fails" -body {
+    sweeps::curve_table [file join $cases sweeps_curve_none.txt]
+} -returnCodes error -match glob -result {*no table*}
+
+# Tone gain beside a blocker: 20 mV at 250 MHz from a -40 dBm EMF (6.3246 mV) is 10.00 dB, beside
+# 600 mV at 280 MHz, sampled every 5 ps to 170 ns
+lassign [sampled 0.0 {0.02 250e6 40.0 0.6 280e6 0.0} 5e-12 170e-9] beside_times beside_values
+
+test tone-gain "the wanted tone's gain beside a strong blocker" -body {
+    sweeps::tone_gain $beside_times $beside_values [measure::emf_of_dbm -40.0] 250e6 60e-9 160e-9 280e6
+} -match near -result {10.0 1e-3}
+
+test tone-gain-part-period "a window of no whole blocker periods fails" -body {
+    # 40 ns holds ten periods at 250 MHz and 11.2 at 280 MHz
+    sweeps::tone_gain $beside_times $beside_values [measure::emf_of_dbm -40.0] 250e6 60e-9 100e-9 280e6
+} -returnCodes error -match glob -result {*280e6 Hz does not fit*}
+
+test tone-gain-garbled "a garbled EMF fails" -body {
+    sweeps::tone_gain $beside_times $beside_values 6.3e-3x 250e6 60e-9 160e-9 280e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test gain-drop-sign "a gain that falls beside the blocker is a positive drop" -body {
+    list [sweeps::gain_drop 10.0 8.5] [sweeps::gain_drop 8.5 10.0]
+} -result {1.5 -1.5}
+
+test gain-drop-garbled "a garbled gain fails" -body {
+    sweeps::gain_drop 10.0 {}
+} -returnCodes error -match glob -result {*not a number*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
