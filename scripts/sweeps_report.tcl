@@ -40,6 +40,14 @@ proc markdown_row {cells} {
     return "| [join $cells { | }] |"
 }
 
+# A list in words: a, b and c
+proc series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc level_text {crossing} {
     switch -- [lindex $crossing 0] {
         between {return [format "%.1f" [lindex $crossing 1]]}
@@ -227,10 +235,13 @@ doc/curves/blocker_transistor.txt, commit $record_commit."] ""
     lappend lines {*}$rows ""
     set words {}
     if {[llength $optimistic]} {
-        lappend words "The model is optimistic, with less drop than the transistors, at [join $optimistic { and }] dBm."
+        lappend words "The model is optimistic, with less drop than the transistors, at [series $optimistic] dBm."
     }
     if {[llength $pessimistic]} {
-        lappend words "The model reads more drop than the transistors at [join $pessimistic { and }] dBm."
+        lappend words "The model reads more drop than the transistors at [series $pessimistic] dBm."
+        if {[llength $optimistic] == 0} {
+            lappend words "It is optimistic at none of the levels, so a receiver budget taken from it errs on the safe side."
+        }
     }
     if {[llength $optimistic] + [llength $pessimistic] == 0} {
         lappend words "The model and the transistors agree within 0.05 dB at every level."
