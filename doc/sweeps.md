@@ -3,7 +3,7 @@
 These records come from the real-number model (model/mixer_rn.sv) in Icarus, not from transistors.
 `make sweeps` runs model/sweep_tb.sv once for each sweep and then scripts/sweeps_report.tcl, which writes
 this page and the tables doc/curves/blocker.txt and doc/curves/two_tone_model.txt. This page was made at
-commit 480b025 with uncommitted changes.
+commit 08537ae.
 
 | Parameter | GM_ETA | R_P | C_P | R_CLAMP | A3 | V_CLIP | TAU_LO |
 |---|---|---|---|---|---|---|---|
@@ -52,6 +52,24 @@ Gain drop (dB) at each blocker level:
 | -4 | 8.04 | 8.04 | 8.04 | 8.04 | 8.04 | 8.04 | 8.04 | 8.04 |
 | -2 | 10.40 | 10.40 | 10.40 | 10.40 | 10.40 | 10.40 | 10.40 | 10.40 |
 | 0 | 12.59 | 12.59 | 12.59 | 12.59 | 12.59 | 12.59 | 12.59 | 12.59 |
+
+## Against the transistors
+
+The transistor bench (scripts/blocker.tcl, `make blocker`) runs the extracted analog level at tt with the
+same wanted tone and a blocker at 2.48 GHz, 30 MHz above it. Its levels are where this sweep's 30 MHz
+column reached 0.5, 1 and 2 dB of drop, read linearly in level between the 2 dB steps. The tones sit on a
+10 MHz grid, so its Fourier window is 60 to 160 ns. Alone the wanted tone sees 9.86 dB from EMF to IF on
+the transistors (10.01 dB from the gate), against the model's 9.98 dB. The figures are from
+doc/curves/blocker_transistor.txt, commit c5d4a76.
+
+| Model's drop when read (dB) | Blocker (dBm) | Blocker at the gate (mV) | Model drop (dB) | Transistor drop (dB) | Model minus transistors (dB) |
+|---|---|---|---|---|---|
+| 0.5 | -15.05 | 110 | 0.50 | 0.35 | +0.15 |
+| 1 | -12.05 | 155 | 1.00 | 0.72 | +0.28 |
+| 2 | -9.41 | 210 | 2.00 | 1.33 | +0.67 |
+
+The model reads more drop than the transistors at -15.1, -12.1 and -9.4 dBm. It is optimistic at none of
+the levels, so a receiver budget taken from it errs on the safe side. The largest difference is 0.67 dB.
 
 ## Close two-tone tests
 
