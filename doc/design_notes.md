@@ -613,3 +613,24 @@ CPU-minutes with six jobs, and a clean clone's `.ci/run` at commit b53edb4, with
 With the whole analog level drawn and extracted, a clean clone's `.ci/run` at commit 5137315, with an
 empty HOME, took 801 s of wall time and 59.7 CPU-minutes on this machine, and the macro's sign-off alone
 took 57 CPU-minutes at be0f475 with six jobs.
+
+## Blocker on transistors
+
+The blocker bench (bench/blocker.sp, driven by scripts/blocker.tcl) runs the extracted analog level at tt
+with a -40 dBm wanted tone at 2.45 GHz and a blocker at 2.48 GHz. It takes its blocker levels from the
+model's recorded 30 MHz column in doc/curves/blocker.txt, so it checks the model where receiver designers
+read it. `make blocker` records all three levels in doc/curves/blocker_transistor.txt, and CI runs the
+1 dB level alone (row blocker_drop_at_model_level, 89 s of CPU time at commit c5d4a76).
+
+- **The model reads too much drop beside a strong blocker.** At the model's 0.5, 1 and 2 dB levels
+  (-15.05, -12.05 and -9.41 dBm) the transistors drop 0.35, 0.72 and 1.33 dB, so the model is 0.67 dB
+  high at the 2 dB level and pessimistic at every level. The model takes A3 from the worse IM3 product
+  of the -19 dBm two-tone run, and a memoryless cubic ties the blocker's drop, 1 - (3/2) A3 B^2 for a
+  gate amplitude B, to that same A3. The transistors' two products are not equal, though. Referred to
+  the input, the product at 100 MHz sits 4.0 dB above the one at 400 MHz at -25 dBm tones and 2.9 dB
+  above it at -20 dBm (doc/curves/two_tone.txt and gain_if.txt). The drops at all three levels follow
+  A3 = 2.14 to 2.20 /V^2 on the gate amplitude, near the better product's and well below the 2.90 /V^2
+  of the worse one. One run of the same deck with the blocker at 2.40 GHz (50 MHz below the wanted tone)
+  at the 1 dB level dropped 0.82 dB against 0.72 dB at 2.48 GHz, so the drop also depends on the offset.
+  Both point to memory ahead of the IF pole, which the model lacks. The model is unchanged for now,
+  because a single cubic can't meet the worse IM3 product and the blocker's drop together.
