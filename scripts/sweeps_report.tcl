@@ -61,6 +61,7 @@ set two_tone [sweeps::two_tone_summary [table two_tone two_tone_gain.txt] [table
 set reference [table blocker blocker_reference.txt]
 set parameters [table blocker model_parameters.txt]
 set commit [commit]
+set record_path [file join $root doc curves blocker_transistor.txt]
 
 # Parameters
 set names {GM_ETA R_P C_P R_CLAMP A3 V_CLIP TAU_LO}
@@ -151,7 +152,7 @@ lappend lines "# Blocker and close two-tone sweeps on the model" ""
 lappend lines [wrap "These records come from the real-number model (model/mixer_rn.sv) in Icarus, not from transistors.\
 `make sweeps` runs model/sweep_tb.sv once for each sweep and then scripts/sweeps_report.tcl, which writes\
 this page and the tables doc/curves/blocker.txt and doc/curves/two_tone_model.txt. This page was made at\
-commit $commit."] ""
+commit $commit.[expr {[file exists $record_path] ? " The blocker section ends with the transistor bench's figures at three of the model's levels." : ""}]"] ""
 lappend lines "| Parameter | [join $names { | }] |"
 lappend lines "|---|[string repeat ---| [llength $names]]"
 lappend lines [markdown_row [list Value {*}[lmap value $values {format %g $value}]]]
@@ -186,7 +187,6 @@ lappend lines "|---|[string repeat ---| [llength $offsets]]"
 lappend lines {*}$drop_rows ""
 
 # The transistor bench at the model's 0.5, 1 and 2 dB levels, when its record is there
-set record_path [file join $root doc curves blocker_transistor.txt]
 if {[file exists $record_path]} {
     set record [sweeps::curve_table $record_path]
     set stream [open $record_path r]
