@@ -3,7 +3,8 @@
 These records come from the real-number model (model/mixer_rn.sv) in Icarus, not from transistors.
 `make sweeps` runs model/sweep_tb.sv once for each sweep and then scripts/sweeps_report.tcl, which writes
 this page and the tables doc/curves/blocker.txt and doc/curves/two_tone_model.txt. This page was made at
-commit 08537ae.
+commit b5a148d. The blocker section ends with the transistor bench's figures at three of the model's
+levels.
 
 | Parameter | GM_ETA | R_P | C_P | R_CLAMP | A3 | V_CLIP | TAU_LO |
 |---|---|---|---|---|---|---|---|
