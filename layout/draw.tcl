@@ -42,6 +42,44 @@ proc via3 {x y {w 0.4} {h 0.4}} {
     rect via3 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
 }
 
+# Lines and via stacks
+proc hline {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+
+proc via4 {x y} {
+    set x [snap_um $x]
+    set y [snap_um $y]
+    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        switch $level {
+            1 { via1 $x $y }
+            2 { via2 $x $y }
+            3 { via3 $x $y }
+            4 { via4 $x $y }
+        }
+    }
+}
+
+# Via arrays over an area: the cut layer fills the box and both metals surround it
+proc via_area {level x1 y1 x2 y2} {
+    set margin [dict get {1 0.03 2 0.05 3 0.06 4 0.0} $level]
+    set metals [dict get {1 {m1 m2} 2 {m2 m3} 3 {m3 m4} 4 {m4 m5}} $level]
+    foreach metal $metals {
+        set m [expr {$metal eq "m5" ? 0.12 : $margin}]
+        rect $metal [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    }
+    rect [dict get {1 via1 2 via2 3 via3 4 via4} $level] $x1 $y1 $x2 $y2
+}
+
+proc stack_area {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level < $to} {incr level} { via_area $level $x1 $y1 $x2 $y2 }
+}
+
 proc text_label {name layer x1 y1 x2 y2 {port_index 0}} {
     box values [snap_um $x1]um [snap_um $y1]um [snap_um $x2]um [snap_um $y2]um
     label $name c $layer
