@@ -11,10 +11,14 @@ export SDC_FILE = $(SEQUENCER_ROOT)/flow/constraint.sdc
 export SEQUENCER_SDC = $(SEQUENCER_ROOT)/flow/constraint.sdc
 
 # Floorplan
-# About 40 cells; the die is large enough for two met4 and two met5 straps
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5.52 5.44 64.4 64.6
+# The die fills the free north-east corner of mixer_analog, beside the two m5 supply straps that
+# reach it. The core still holds a VDD and a VSS strap of the stock grid on met4 and on met5.
+export DIE_AREA = 0 0 38.64 48.96
+export CORE_AREA = 2.76 2.72 35.88 46.24
 export PLACE_DENSITY = 0.5
+
+# Pins on the sides that face their wires in the macro
+export IO_CONSTRAINTS = $(SEQUENCER_ROOT)/flow/pins.tcl
 
 # Corners
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

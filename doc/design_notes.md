@@ -501,6 +501,27 @@ every wire between the blocks. The wire-load estimates left spice/mixer_analog.s
   CPU time (`signoff sim` at commit aa4783b's layout), about what the core-only extraction took, so the
   configuration was changed with no bench shortened.
 
+## Drawn macro
+
+layout/erdgilbertmixer.tcl places mixer_analog and the routed wake-up sequencer in one top cell, which
+keeps the analog level's bounding box (43,034 um2). The sequencer goes through the stock flow on a
+38.64 x 48.96 um die (`make flow`) that fits the analog level's free north-east corner, with the stock
+sky130hd power grid. Its pins are fixed by flow/pins.tcl: PD, CLK and READY on the east edge, which is
+the macro's own, and the three enables on the south edge above the analog level's enable lines. Magic
+reads the block's DEF with the kit's cell layouts, and the script stops when a pin is not where
+flow/pins.tcl puts it. The block's lowest met5 strap is VSS and the one above it VDD. The VDD strap
+from the south edge carries on north to the VDD strap's height. VSS cannot pass the analog level's
+VDD plate, so it crosses under the VDD strap on m4 at the south end and rises on its own m5 strap to
+the lower one. LO_EN runs down the macro's east edge on m3.
+
+- **The block landed 2.57 um east of its place,** and the VDD strap stopped 1.57 um short of the
+  block's own (12 met5.2 errors in Magic). Magic keeps the DEF's die as the cell's fixed bounding
+  box, and getcell aligns that box, while the placement helper had read the drawn extent, which starts
+  2.57 um inside the die. The block is now placed by its origin.
+- **A second run doubled every cell of the block** (22,818 errors in Magic's DRC). load read the first
+  run's wake_sequencer.mag from build/layout, and def read added the DEF's cells on top of it. The
+  script now deletes both of its cells before it draws.
+
 ## Real-number model
 
 The model bench (`tclsh scripts/model.tcl`, bench `model`) reads the parameters of model/mixer_rn.sv
