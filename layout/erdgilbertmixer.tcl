@@ -8,7 +8,9 @@ source layout/draw.tcl
 addpath $out_dir
 
 # Both cells are drawn afresh: load would read an earlier run's copy from out_dir
-file delete $out_dir/erdgilbertmixer.mag $out_dir/wake_sequencer.mag
+file delete $out_dir/erdgilbertmixer.mag $out_dir/wake_sequencer.mag $out_dir/erdgilbertmixer.lef
+set bbox_script [file normalize layout/gds_bbox.py]
+set analog_gds [file normalize $out_dir/mixer_analog.gds]
 
 set ports {VDD VSS RFP RFN LOP LON IFP IFN IREF PD CLK READY}
 set inputs {RFP RFN LOP LON IREF PD CLK}
@@ -253,5 +255,26 @@ puts "placed: wake_sequencer origin ($block_x, $block_y), die $die_w x $die_h um
 save_cell erdgilbertmixer
 
 # Abstract: the pins above, everything else an obstruction
+# Its boundary is the analog level's GDS extent, because the implants that Magic grows around the west
+# edge's poly resistors on writing GDS reach 0.28 um past the drawn box.
+set gds_box [exec $env(PYTHON_EXE) $bbox_script $analog_gds]
+# FIXED_BBOX is read in lambda (0.01 um here), not in the internal units that box values gives.
+select top cell
+set boundary {}
+foreach drawn [box values] grown $gds_box side {-1 -1 1 1} {
+    set edge [expr {$side < 0 ? min($drawn * 0.005, $grown) : max($drawn * 0.005, $grown)}]
+    lappend boundary [expr {round($edge / 0.01)}]
+}
+property FIXED_BBOX $boundary
+puts "erdgilbertmixer boundary $boundary"
 lef write erdgilbertmixer -hide -pinonly
+set handle [open erdgilbertmixer.lef]
+set written [read $handle]
+close $handle
+lassign $boundary bx1 by1 bx2 by2
+if {![regexp {SIZE (\S+) BY (\S+) ;} $written -> lef_w lef_h] ||
+        abs($lef_w - ($bx2 - $bx1) * 0.01) > 0.001 || abs($lef_h - ($by2 - $by1) * 0.01) > 0.001} {
+    file delete erdgilbertmixer.lef
+    error "the LEF's size is not the boundary [expr {($bx2 - $bx1) * 0.01}] x [expr {($by2 - $by1) * 0.01}] um"
+}
 quit -noprompt

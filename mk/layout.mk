@@ -29,7 +29,7 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 build/layout/mixer_analog.mag: build/layout/mixer_core.mag build/layout/lo_limiter.mag build/layout/bias_mirror.mag
 
 # The macro places the analog level and reads the routed sequencer; its LEF comes with it
-build/layout/erdgilbertmixer.mag: build/layout/mixer_analog.mag $(FLOW_RESULTS)/6_final.def flow/pins.tcl
+build/layout/erdgilbertmixer.mag: layout/gds_bbox.py build/layout/mixer_analog.mag $(FLOW_RESULTS)/6_final.def flow/pins.tcl
 
 build/layout/erdgilbertmixer.lef: build/layout/erdgilbertmixer.mag
 	@test -s $@

@@ -521,6 +521,11 @@ the lower one. LO_EN runs down the macro's east edge on m3.
 - **A second run doubled every cell of the block** (22,818 errors in Magic's DRC). load read the first
   run's wake_sequencer.mag from build/layout, and def read added the DEF's cells on top of it. The
   script now deletes both of its cells before it draws.
+- **The LEF's boundary sat 0.28 um inside the GDS** at the west edge (165.14 um wide against the GDS's
+  165.42 um). Magic grows the poly resistors' implants (rpm, npc) only when it writes GDS, and the west
+  edge's RF gate-bias resistors reach past the drawn box that lef write takes. The script now sets the
+  macro's boundary to the analog level's GDS extent (layout/gds_bbox.py) and stops when the written
+  LEF's size differs from it.
 
 ## Real-number model
 
