@@ -256,7 +256,7 @@ save_cell erdgilbertmixer
 
 # Abstract: the pins above, everything else an obstruction
 # Its boundary is the analog level's GDS extent, because the implants that Magic grows around the west
-# edge's poly resistors on writing GDS reach 0.28 um past the drawn box.
+# edge's poly resistors (the limiter's) on writing GDS reach 0.28 um past the drawn box.
 set gds_box [exec $env(PYTHON_EXE) $bbox_script $analog_gds]
 # FIXED_BBOX is read in lambda (0.01 um here), not in the internal units that box values gives.
 select top cell

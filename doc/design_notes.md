@@ -523,7 +523,7 @@ the lower one. LO_EN runs down the macro's east edge on m3.
   script now deletes both of its cells before it draws.
 - **The LEF's boundary sat 0.28 um inside the GDS** at the west edge (165.14 um wide against the GDS's
   165.42 um). Magic grows the poly resistors' implants (rpm, npc) only when it writes GDS, and the west
-  edge's RF gate-bias resistors reach past the drawn box that lef write takes. The script now sets the
+  LO limiter's poly resistors at the west edge reach past the drawn box that lef write takes. The script now sets the
   macro's boundary to the analog level's GDS extent (layout/gds_bbox.py) and stops when the written
   LEF's size differs from it.
 
