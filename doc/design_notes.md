@@ -634,3 +634,19 @@ read it. `make blocker` records all three levels in doc/curves/blocker_transisto
   at the 1 dB level dropped 0.82 dB against 0.72 dB at 2.48 GHz, so the drop also depends on the offset.
   Both point to memory ahead of the IF pole, which the model lacks. The model is unchanged for now,
   because a single cubic can't meet the worse IM3 product and the blocker's drop together.
+
+- **A pole at the tails does not explain the drop.** We weighed a second cubic path whose squared gate
+  voltage passes one pole, as the tails' node would. Whatever its pole, it gives a blocker 50 MHz away at
+  least the drop of one 30 MHz away, and the same drop on either side. Runs of bench/model_tones.sp at tt
+  with a -40 dBm wanted tone and a -12 dBm blocker, read over 40 to 60 ns, dropped 0.71 dB with the
+  blocker at 2.50 GHz and 0.82 dB at 2.40 GHz, against 0.72 dB at 2.48 GHz. The drop follows the side of
+  the blocker, as the IM3 products do (A3 of 2.90 /V^2 for the product below the tones and 2.12 /V^2 above
+  them at -19 dBm), and so the IF frequency, where the IF pole gives more swing below. A cubic conductance
+  across the IF load fits this. A trial copy of the model with A3 = 0.948 /V^2 on the gate and
+  2.18e-4 A/V^3 across the IF read 0.39, 0.75 and 1.32 dB at the three levels, 0.85 dB at -50 MHz, and
+  intercepts at -19 dBm of 0.79 dBm below the tones and 1.42 dBm above (transistors 0.76 and 2.12 dBm) in
+  bench/model_tb.sv. Those values were scaled by hand from a first-order solve on the 2.50 GHz run and the
+  worse product, because that solve takes the IF voltage at the IF tones alone and puts the model's own
+  lower intercept 0.34 dB high. The model stays as it is until the fit reads the model's own intercept,
+  the clip level's rule includes the IF term, and the extra transistor run (about 18 s against the bench's
+  130 s of CPU time at tt) is in the bench.
