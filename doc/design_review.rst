@@ -183,14 +183,22 @@ block are simulated from their schematics, unless the row says otherwise.
        costs about 11 minutes a corner.
      - Medium
      - Area and a short power-down run on the macro's extraction. Gain and wake stay on mixer_analog.
-     - Not built yet: the macro is not drawn.
+     - Built. signoff/erdgilbertmixer_macro.toml lists the macro alone at tt, ss_cold and ff_hot, with
+       its area (43,034 um2 against 50,000) and a power-down run on its own extraction with CLK and the
+       LO running (bench/macro_powerdown.sp: 0.9, 52.8 and 29.0 nA against 2 uA). It read SIGNOFF PASS
+       in 4 min 32 s of wall time and 13.1 CPU-minutes at 15cfcb6. Gain and wake stay on mixer_analog.
    * - R22
      - The routed sequencer can't be placed and checked as the flow stands (licon.8a on the flow's
        cell copies, no fixed pins, no final netlist in build/).
      - Medium
      - A make target runs the flow with IO constraints, the block is read as DEF with the kit's cells,
        and LVS runs against the flow's final netlist.
-     - Not built yet: the sequencer is not placed in a drawn macro.
+     - Built. ``make flow`` runs the stock flow into build/flow with flow/pins.tcl as IO constraints, on a
+       38.64 x 48.96 um die (0 routing violations, slack 0.716 ns slow and 0.100 ns fast).
+       layout/erdgilbertmixer.tcl reads its DEF with the kit's cells and stops when a pin has moved. In
+       the macro's sign-off run DRC is clean in KLayout and Magic, LVS matches 576 devices and 12 ports
+       against the flow's final netlist, and tests/faults/macro_pins_exchanged.patch (PD and CLK
+       exchanged) fails lvs.
    * - R23
      - Closing ff_hot_lowv on a schematic limiter leaves no room for the limiter's extraction, which
        sits on the same nets.

@@ -34,7 +34,15 @@ by layout/bias_mirror.tcl. layout/mixer_analog.tcl places the three with the RF 
 the kit's enable inverters and wires them into the analog level. DRC is clean in the kit's KLayout deck
 and in Magic, and netgen LVS matches every cell (`signoff run signoff/mixer_analog.toml`).
 
-![mixer_analog layout](doc/mixer_analog_layout.png)
+The macro, erdgilbertmixer, is layout/erdgilbertmixer.tcl's top cell: the analog level with the
+sequencer's routed block in its free north-east corner, the enables and supplies wired between them and
+the twelve pins on the boundary. The sequencer goes through the stock flow (`make flow`) with its pins
+fixed by flow/pins.tcl, and Magic reads its DEF with the kit's own cell layouts. make writes the macro's
+GDS and LEF abstract into build/layout. `signoff run signoff/erdgilbertmixer_macro.toml` holds the macro to
+DRC in both decks, LVS against spice/erdgilbertmixer.spice joined with the flow's final gate-level
+netlist, a check of its LEF, its area and a power-down run on its own extraction.
+
+![erdgilbertmixer layout](doc/erdgilbertmixer_layout.png)
 
 The limiter sits south of the core on its axis, so the LO lines to the quad are two straight met4
 lines of 51 um. The RF pair comes in from the south edge on met5 over the limiter's centre, and the IF
@@ -42,7 +50,9 @@ leaves at the north edge. The bias block, the inverters and the digital pins are
 
 | Cell | Area (um2) |
 |---|---|
+| erdgilbertmixer, the macro, 165.4 x 260.2 um | 43,034 |
 | mixer_analog, 165.4 x 260.2 um | 43,034 |
+| wake_sequencer, routed block, 38.6 x 49.0 um | 1,892 |
 | mixer_core | 15,482 |
 | lo_limiter | 8,551 |
 | bias_mirror | 6,437 |
@@ -53,8 +63,11 @@ between the blocks is in them. The benches that hold the LO at DC or break the C
 noise and the model bench's frozen-LO runs) drive the core and the bias block alone and simulate those
 cells' own extractions. Each run folder's cells.spice names the netlist it ran.
 
-The figures are from `signoff run signoff/erdgilbertmixer.toml -j 6` at commit be0f475, the command
-that `.ci/run` calls, with the whole analog level extracted.
+The figures are from `signoff run signoff/erdgilbertmixer.toml -j 4` at commit 15cfcb6, the command
+that `.ci/run` calls, with the whole analog level extracted. They equal those of commit be0f475, before
+the macro was drawn, because the analog level did not change. The macro's own power-down row is from
+`signoff run signoff/erdgilbertmixer_macro.toml` at the same commit, on the macro's extraction at its
+three corners.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv | Limit |
 |---|---|---|---|---|---|---|
@@ -70,6 +83,8 @@ that `.ci/run` calls, with the whole analog level extracted.
 | LO at the quad gates, peak differential (V) | 0.754 | 0.747 | 0.661 | 0.725 | 0.687 | at least 0.6 (own row) |
 | LO at the quad gates, 10 mismatch samples at tt (V) | 0.716 to 0.777 | | | | | at least 0.6 (own row) |
 | Least quad-gate common mode after LO_EN (V) | 1.182 | 1.164 | 1.157 | 1.193 | 1.131 | at least 1.1 (own row) |
+| Power-down supply current of the drawn macro (uA) | 0.0009 | 0.053 | | 0.029 | | at most 2 (own row) |
+| Gain drop beside a -12.05 dBm blocker at 2.48 GHz, the model's 1 dB level (dB) | 0.72 | | | | | 0.5 to 1.5 (own row) |
 | DSB noise figure, .noise estimate with the quad frozen (dB) | 13.9 | | | | | stretch, at most 12 |
 
 Drawing the limiter, the bias block and the wires between the blocks moved the figures little, as the
@@ -139,18 +154,26 @@ rises with the tone level (from 0.51 dBm at -19 dBm to 1.04 dBm at -13 dBm at ff
 compressive clip can't follow, so V_CLIP stays at the knee of the cubic term there. doc/sweeps.md has the model's
 blocker and close two-tone sweeps.
 
+The model's blocker drop is pessimistic. At its 0.5, 1 and 2 dB levels (a 2.48 GHz blocker at -15.05,
+-12.05 and -9.41 dBm beside a -40 dBm wanted tone), the extracted analog level drops 0.35, 0.72 and
+1.33 dB at tt (`make blocker`, commit c5d4a76). The model's cubic is fitted to the worse IM3 product, and
+the transistors' drop depends on the side of the blocker as their IM3 products do, which a memoryless
+cubic can't follow. CI holds the 1 dB level between 0.5 and 1.5 dB, and the 0.67 dB gap at the 2 dB level
+stands in signoff/pending.
+
 ## Sequencer
 
 rtl/wake_sequencer.sv runs in Icarus against the model, and through the stock OpenROAD flow on sky130hd
-with a 40 MHz clock, slow and fast Liberty and a 5 % derate (flow/). Figures from the same sign-off run:
+with a 40 MHz clock, slow and fast Liberty and a 5 % derate (flow/). Its die is 38.64 x 48.96 um, sized
+for the macro's free corner, and flow/pins.tcl fixes its pins. Figures from the same sign-off run:
 
 | Figure | Value | Limit |
 |---|---|---|
 | Failed checks, testbench around the model | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
 | Routing violations | 0 | 0 |
-| Worst slack, slow corner (ns) | 0.759 | at least 0 |
-| Worst slack, fast corner (ns) | 0.117 | at least 0 |
+| Worst slack, slow corner (ns) | 0.716 | at least 0 |
+| Worst slack, fast corner (ns) | 0.100 | at least 0 |
 
 ## Planted faults
 
@@ -163,6 +186,7 @@ Each is a patch that signoff applies to a copy, and each must fail its row or ch
 | tests/faults/lo_enable_late.patch | LO_EN on a count-greater comparison, one edge late | sequencer_bench (9 failed checks) |
 | tests/faults/quad_gates_exchanged.patch | two quad gates exchanged in the core's layout | LVS of signoff/mixer_analog.toml |
 | tests/faults/tap_on_wrong_output.patch | the limiter's output-side tap resistors on the opposite outputs in its layout | LVS of signoff/mixer_analog.toml |
+| tests/faults/macro_pins_exchanged.patch | the macro's PD and CLK pins exchanged in its layout | LVS of signoff/erdgilbertmixer_macro.toml |
 
 ## Running it
 
@@ -177,7 +201,9 @@ Other targets run parts of it, or records that CI does not make:
 
 ```
 make demo      # conversion and two-tone benches at tt: gain, IIP3 and power
-make layout    # every cell drawn in Magic, with plots in doc/mixer_core_layout.png and doc/mixer_analog_layout.png
+make flow      # the sequencer through the stock flow into build/flow, with its pins fixed
+make layout    # every cell and the macro drawn in Magic, its LEF, and the plots doc/*_layout.png
+make blocker   # the blocker at the model's 0.5, 1 and 2 dB levels on the extracted analog level at tt
 make headroom  # stack margins at -13 dBm tones at every corner and crossing (schematic)
 make crossings # each row's bench at the crossings (extracted analog level, about 15 minutes)
 make sweeps    # blocker and close two-tone sweeps on the real-number model in Icarus (about 10 minutes)
@@ -190,7 +216,7 @@ names the command and commit that made it. The plots need gnuplot (`apt-get inst
 `.ci/run` does not install because CI makes no curves.
 
 `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, rsync, patch), builds every netlist,
-every cell's layout and extraction and the sequencer from source, and calls `make test`. At its end, a failed step's
+every cell's layout and extraction, the sequencer's routed block and the macro from source, and calls `make test`. At its end, a failed step's
 too, it prints signoff/pending with its wall time and its CPU time (user and system, children included).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
@@ -205,14 +231,14 @@ OpenROAD flow under `FLOW_HOME`, and the sky130A PDK under `PDK_ROOT`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: gm_stage, switch_quad, load_cmfb, cmfb_amp, lo_limiter, bias_mirror |
-| spice/ | mixer_core and mixer_analog, the levels above the leaves |
-| layout/ | a Magic script for each drawn cell (mixer_core, lo_limiter, bias_mirror, mixer_analog), the drawing helpers they share (draw.tcl), the plotter and the extraction configuration |
+| spice/ | mixer_core, mixer_analog and the macro erdgilbertmixer, the levels above the leaves |
+| layout/ | a Magic script for each drawn cell (mixer_core, lo_limiter, bias_mirror, mixer_analog) and the macro (erdgilbertmixer), the drawing helpers they share (draw.tcl), the plotter and the extraction configuration |
 | rtl/ | wake_sequencer.sv |
-| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| flow/ | the sequencer's configuration, constraints, pin placement and script for the stock OpenROAD flow |
 | model/ | the real-number model mixer_rn.sv, the sweep bench and its Fourier meter |
 | bench/ | ngspice decks, one per figure family, and the model's Icarus testbench |
 | scripts/ | Tcl measurement arithmetic and bench drivers, the Yosys script and its SPICE writer |
 | tests/ | tcltest and Icarus tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configurations (the macro, and the drawn analog level), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the specification's rows, the drawn analog level and the drawn macro), the locked limits and the pending list |
 | crossings/ | the configuration with the crossings of the specification's ranges, for runs outside CI |
 | curves/ | the configuration with the datasheet's curve benches, for runs outside CI |

@@ -59,11 +59,13 @@ high by edge 12 (start-state test over all 512 states).
 
 ## Characteristics
 
-The figures come from `signoff run signoff/erdgilbertmixer.toml -j 6` at commit be0f475, with the whole
+The figures come from `signoff run signoff/erdgilbertmixer.toml -j 4` at commit 15cfcb6, with the whole
 analog level (core, limiter, bias block, RF gate bias, enable inverters and the wires between them)
 simulated from its extracted layout (Magic's extraction with the fingers merged). They are taken from
 that run's report (build/signoff/erdgilbertmixer/report.json) and the benches' printouts in the same
-run. Min and max are over the five corners, and the corner that gives each is in brackets.
+run. Min and max are over the five corners, and the corner that gives each is in brackets. The drawn
+macro's power-down current is from `signoff run signoff/erdgilbertmixer_macro.toml` at the same commit, on
+the macro's own extraction (analog level and routed sequencer) at tt, ss_cold and ff_hot.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -86,15 +88,20 @@ run. Min and max are over the five corners, and the corner that gives each is in
 | Gain 500 ns after PD release, distance from final | whole circuit with sequencer | 0.0002 (ff_hot) | 0.0005 | 0.0072 (ff_hot_lowv) | dB | at most 1 |
 | Final gain, whole circuit with sequencer | after READY | 7.62 (ss_hot) | 10.01 | 10.01 (tt) | dB | at least 6 |
 | Power-down supply current | LO and CLK running, IREF excluded | 0.8 (ss_cold) | 1.3 | 27.8 (ff_hot) | nA | at most 2 uA at ff_hot |
+| Power-down supply current, drawn macro | LO and CLK running, IREF excluded | 0.9 (tt) | 0.9 | 52.8 (ss_cold) | nA | at most 2 uA (the project's own row) |
 | LO at the quad gates, peak differential | LO -5 dBm | 0.661 (ss_hot) | 0.754 | 0.754 (tt) | V | at least 0.6 (the project's own row) |
 | LO at the quad gates over 10 mismatch samples | tt | 0.716 | | 0.777 | V | at least 0.6 (the project's own row) |
+| Gain drop beside a blocker | wanted -40 dBm at 2.45 GHz, blocker -12.05 dBm at 2.48 GHz | | 0.72 | | dB | 0.5 to 1.5 at tt (the project's own row) |
 | DSB noise figure, estimate from .noise | quad frozen in each state, 250 MHz | | 13.9 | | dB | stretch, at most 12 |
 
 The two-tone intercept is read at -19 and -13 dBm tones and then stepped up toward the level where the
 tones sit 10 dB below it. Each IM3 product (100 and 400 MHz) is referred through the gain at its own IF, and
 the figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm at tt is missed
 (0.76 dBm), and so is the noise figure's (13.9 dB against 12 dB). Power at the four other corners is
-printed by the conversion bench and not judged, because the specification sets it at tt alone.
+printed by the conversion bench and not judged, because the specification sets it at tt alone. In power-down the
+drawn macro's current at ss_cold is a steady charge of 1.3 fC in each clock period, where the
+gate-level run with the synthesised netlist reads 0.8 nA. Which node of the routed block draws it was not
+traced. It stays 38 times below the 2 uA limit.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
 transient, so the quad is held in each switching state, .noise gives the output noise referred to the
@@ -140,23 +147,55 @@ Gain drop of a -40 dBm wanted tone at 2.45 GHz against the level of a blocker at
 band (blocker sweep of `make sweeps`, real-number model). The model has no memory ahead of its IF pole, so
 the offsets fall on one curve. The wanted tone loses 1 dB beside a -12.1 dBm blocker (doc/sweeps.md).
 
-![Analog level layout](mixer_analog_layout.png)
+The transistors lose less. On the extracted analog level at tt, a 2.48 GHz blocker at the model's 0.5, 1
+and 2 dB levels (-15.05, -12.05 and -9.41 dBm) takes 0.35, 0.72 and 1.33 dB off the wanted tone (`make
+blocker`, doc/curves/blocker_transistor.txt, commit c5d4a76). The model is therefore pessimistic, by up to
+0.67 dB at the 2 dB level, because its cubic term is fitted to the worse of the two IM3 products and has no
+memory ahead of the IF pole.
 
-The analog level as drawn by layout/mixer_analog.tcl (`make layout`). The Gilbert core sits in the
-middle, the LO limiter south of it on the same axis and the bias block to the east, with the enable
-inverters beside it. The RF pair enters at the south edge on met5 over the limiter's centre, LOP and LON
-at the limiter's input plates on the south edge, IFP and IFN at the north edge, and IREF and the three
-enables at the east edge.
+## Layout
 
-| Cell | Drawn by | Area (um2) |
-|---|---|---|
-| mixer_analog (165.4 x 260.2 um) | layout/mixer_analog.tcl | 43,034 |
-| mixer_core | layout/mixer_core.tcl | 15,482 |
-| lo_limiter | layout/lo_limiter.tcl | 8,551 |
-| bias_mirror | layout/bias_mirror.tcl | 6,437 |
+![Macro layout](erdgilbertmixer_layout.png)
 
-The areas are signoff's figures from `signoff run signoff/mixer_analog.toml` at commit be0f475, where
-every cell is DRC clean in the kit's KLayout deck and in Magic and matches its schematic in LVS.
+The macro (layout/erdgilbertmixer.tcl, `make layout`) is the drawn analog level with the routed wake-up
+sequencer in its north-east corner, 165.42 x 260.15 um (43,034 um2). The Gilbert core sits in the middle,
+the LO limiter south of it on the same axis and the bias block to the east, with the enable inverters
+beside it. The sequencer comes from the stock OpenROAD flow on a 38.64 x 48.96 um die, with its pins fixed
+and its east edge on the macro's. The RF, LO and IF pairs lie symmetric about the core's axis, at the south
+and north edges, and the digital pins are on the east edge, away from the RF.
+
+The pins below are from the built LEF (build/layout/erdgilbertmixer.lef, commit b58a40a), in um from the
+macro's lower-left corner. Every pin reaches the macro's boundary. The LEF covers the rest of each layer
+from li1 to met5 as obstruction, so no routing may pass over the macro.
+
+| Pin | Direction | Layer | Lower left | Upper right |
+|---|---|---|---|---|
+| VDD | inout | met5 | 108.92, 0.00 | 115.02, 1.60 |
+| VSS | inout | met5 | 101.02, 0.00 | 107.32, 1.60 |
+| RFP | input | met5 | 44.52, 0.00 | 46.12, 1.60 |
+| RFN | input | met5 | 49.72, 0.00 | 51.32, 1.60 |
+| LOP | input | met3 | 25.02, 0.00 | 25.82, 0.80 |
+| LON | input | met3 | 70.02, 0.00 | 70.82, 0.80 |
+| IFP | output | met5 | 32.37, 258.55 | 33.97, 260.15 |
+| IFN | output | met5 | 61.87, 258.55 | 63.47, 260.15 |
+| IREF | input | met4 | 164.62, 138.93 | 165.42, 139.33 |
+| PD | input | met3 | 164.62, 248.78 | 165.42, 249.08 |
+| CLK | input | met3 | 164.62, 235.18 | 165.42, 235.48 |
+| READY | output | met3 | 164.62, 221.58 | 165.42, 221.88 |
+
+| Cell | Drawn by | Size (um) | Area (um2) |
+|---|---|---|---|
+| erdgilbertmixer, the macro | layout/erdgilbertmixer.tcl | 165.42 x 260.15 | 43,034 |
+| mixer_analog, the analog level | layout/mixer_analog.tcl | 165.42 x 260.15 | 43,034 |
+| mixer_core | layout/mixer_core.tcl | | 15,482 |
+| lo_limiter | layout/lo_limiter.tcl | | 8,551 |
+| bias_mirror | layout/bias_mirror.tcl | | 6,437 |
+| wake_sequencer, routed block | the stock flow (`make flow`) | 38.64 x 48.96 | 1,892 |
+
+The macro's area is signoff's figure from `signoff run signoff/erdgilbertmixer_macro.toml`, where it is
+DRC clean in the kit's KLayout deck and in Magic and matches spice/erdgilbertmixer.spice, joined with the
+flow's final gate-level netlist, in LVS. The other areas are from `signoff run signoff/mixer_analog.toml` at
+commit be0f475, where every cell of the analog level passes the same checks.
 
 ## Real-number model
 
