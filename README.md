@@ -66,8 +66,8 @@ cells' own extractions. Each run folder's cells.spice names the netlist it ran.
 The figures are from `signoff run signoff/erdgilbertmixer.toml -j 4` at commit 15cfcb6, the command
 that `.ci/run` calls, with the whole analog level extracted. They equal those of commit be0f475, before
 the macro was drawn, because the analog level did not change. The macro's own power-down row is from
-`signoff run signoff/erdgilbertmixer_macro.toml` at the same commit, on the macro's extraction at its
-three corners.
+`signoff run signoff/erdgilbertmixer_macro.toml` at commit 7d1c5e0, on the macro's extraction at the five
+corners.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv | Limit |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ three corners.
 | LO at the quad gates, peak differential (V) | 0.754 | 0.747 | 0.661 | 0.725 | 0.687 | at least 0.6 (own row) |
 | LO at the quad gates, 10 mismatch samples at tt (V) | 0.716 to 0.777 | | | | | at least 0.6 (own row) |
 | Least quad-gate common mode after LO_EN (V) | 1.182 | 1.164 | 1.157 | 1.193 | 1.131 | at least 1.1 (own row) |
-| Power-down supply current of the drawn macro (uA) | 0.0009 | 0.053 | | 0.029 | | at most 2 (own row) |
+| Power-down supply current of the drawn macro (uA) | 0.0009 | 0.053 | 0.78 | 0.029 | 0.025 | at most 2 (own row) |
 | Gain drop beside a -12.05 dBm blocker at 2.48 GHz, the model's 1 dB level (dB) | 0.72 | | | | | 0.5 to 1.5 (own row) |
 | DSB noise figure, .noise estimate with the quad frozen (dB) | 13.9 | | | | | stretch, at most 12 |
 

@@ -64,8 +64,8 @@ analog level (core, limiter, bias block, RF gate bias, enable inverters and the 
 simulated from its extracted layout (Magic's extraction with the fingers merged). They are taken from
 that run's report (build/signoff/erdgilbertmixer/report.json) and the benches' printouts in the same
 run. Min and max are over the five corners, and the corner that gives each is in brackets. The drawn
-macro's power-down current is from `signoff run signoff/erdgilbertmixer_macro.toml` at the same commit, on
-the macro's own extraction (analog level and routed sequencer) at tt, ss_cold and ff_hot.
+macro's power-down current is from `signoff run signoff/erdgilbertmixer_macro.toml` at commit 7d1c5e0,
+on the macro's own extraction (analog level and routed sequencer) at the five corners.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ the macro's own extraction (analog level and routed sequencer) at tt, ss_cold an
 | Gain 500 ns after PD release, distance from final | whole circuit with sequencer | 0.0002 (ff_hot) | 0.0005 | 0.0072 (ff_hot_lowv) | dB | at most 1 |
 | Final gain, whole circuit with sequencer | after READY | 7.62 (ss_hot) | 10.01 | 10.01 (tt) | dB | at least 6 |
 | Power-down supply current | LO and CLK running, IREF excluded | 0.8 (ss_cold) | 1.3 | 27.8 (ff_hot) | nA | at most 2 uA at ff_hot |
-| Power-down supply current, drawn macro | LO and CLK running, IREF excluded | 0.9 (tt) | 0.9 | 52.8 (ss_cold) | nA | at most 2 uA (the project's own row) |
+| Power-down supply current, drawn macro | LO and CLK running, IREF excluded | 0.9 (tt) | 0.9 | 776 (ss_hot) | nA | at most 2 uA (the project's own row) |
 | LO at the quad gates, peak differential | LO -5 dBm | 0.661 (ss_hot) | 0.754 | 0.754 (tt) | V | at least 0.6 (the project's own row) |
 | LO at the quad gates over 10 mismatch samples | tt | 0.716 | | 0.777 | V | at least 0.6 (the project's own row) |
 | Gain drop beside a blocker | wanted -40 dBm at 2.45 GHz, blocker -12.05 dBm at 2.48 GHz | | 0.72 | | dB | 0.5 to 1.5 at tt (the project's own row) |
@@ -99,9 +99,9 @@ tones sit 10 dB below it. Each IM3 product (100 and 400 MHz) is referred through
 the figure is the lowest intercept read up to that crossing. The stretch goal of +3 dBm at tt is missed
 (0.76 dBm), and so is the noise figure's (13.9 dB against 12 dB). Power at the four other corners is
 printed by the conversion bench and not judged, because the specification sets it at tt alone. In power-down the
-drawn macro's current at ss_cold is a steady charge of 1.3 fC in each clock period, where the
-gate-level run with the synthesised netlist reads 0.8 nA. Which node of the routed block draws it was not
-traced. It stays 38 times below the 2 uA limit.
+drawn macro draws 776 nA at ss_hot and 52.8 nA at ss_cold, where the run of the extracted analog level
+with the synthesised gate-level sequencer reads 9.7 and 0.8 nA. Which node of the macro draws the
+difference was not traced. The worst figure stays 2.6 times below the 2 uA limit.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
 transient, so the quad is held in each switching state, .noise gives the output noise referred to the
