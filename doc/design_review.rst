@@ -186,7 +186,7 @@ block are simulated from their schematics, unless the row says otherwise.
      - Built. signoff/erdgilbertmixer_macro.toml lists the macro alone at the five corners, with its
        area (43,034 um2 against 50,000) and a power-down run on its own extraction with CLK and the LO
        running (bench/macro_powerdown.sp: 0.9 nA at tt to 776 nA at ss_hot, against 2 uA). It read
-       SIGNOFF PASS in 5 min 46 s of wall time and 26.4 CPU-minutes at 7d1c5e0. Gain and wake stay on
+       SIGNOFF PASS in 5 min 46 s of wall time and 26.4 CPU-minutes at e6fadac. Gain and wake stay on
        mixer_analog.
    * - R22
      - The routed sequencer can't be placed and checked as the flow stands (licon.8a on the flow's

@@ -66,7 +66,7 @@ cells' own extractions. Each run folder's cells.spice names the netlist it ran.
 The figures are from `signoff run signoff/erdgilbertmixer.toml -j 4` at commit 15cfcb6, the command
 that `.ci/run` calls, with the whole analog level extracted. They equal those of commit be0f475, before
 the macro was drawn, because the analog level did not change. The macro's own power-down row is from
-`signoff run signoff/erdgilbertmixer_macro.toml` at commit 7d1c5e0, on the macro's extraction at the five
+`signoff run signoff/erdgilbertmixer_macro.toml` at commit e6fadac, on the macro's extraction at the five
 corners.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv | Limit |

@@ -64,7 +64,7 @@ analog level (core, limiter, bias block, RF gate bias, enable inverters and the 
 simulated from its extracted layout (Magic's extraction with the fingers merged). They are taken from
 that run's report (build/signoff/erdgilbertmixer/report.json) and the benches' printouts in the same
 run. Min and max are over the five corners, and the corner that gives each is in brackets. The drawn
-macro's power-down current is from `signoff run signoff/erdgilbertmixer_macro.toml` at commit 7d1c5e0,
+macro's power-down current is from `signoff run signoff/erdgilbertmixer_macro.toml` at commit e6fadac,
 on the macro's own extraction (analog level and routed sequencer) at the five corners.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
